@@ -1,0 +1,37 @@
+# JulDelaySampler build and checks
+
+SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
+CONFIG := signoff/delay_sampler.toml
+CORNER ?= tt
+
+.PHONY: all tools slice test unit signoff bench clean
+
+all: tools slice
+
+tools:
+	@for tool in ngspice tclsh signoff; do \
+		command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; \
+	done
+
+# The whole slice at the typical corner
+slice: tools
+	signoff sim $(CONFIG) steer --corner tt
+
+# One bench at one corner while designing: make bench BENCH=timing CORNER=ss_cold
+bench: tools
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+unit: tools
+	tclsh tests/run.tcl
+
+signoff: tools
+	@for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+
+test: unit signoff
+
+clean:
+	rm -rf build

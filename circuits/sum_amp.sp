@@ -1,0 +1,144 @@
+* sum_amp: folded-cascode summing amplifier with switched-capacitor CMFB
+.subckt sum_amp vdd vss en res_p0 res_n0 res_p1 res_n1 res_p2 res_n2 res_p3 res_n3 sum_p sum_n in_p in_n
++ cm_out cm_gate cm_ph1 cm_ph2 amp_rst out_en out_p out_n ibias vbp vcasp vcasn vcm
+
+* enable and supply header
+* The lvt current sources leak about 15 nA/um at ff_hot with their gates at vdd, so an hvt header cuts them off.
+xeinv_p enb en vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the header gate
+xeinv_n enb en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the header gate
+xhdr vddi enb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=400 l=0.15 ad=116 as=116 pd=800.58 ps=800.58 $ 1.7 mA, about 15 mV drop
+xoffp vbp en vddi vddi sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
+xoffn ibias enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stops the mirrors multiplying leakage
+xoffc cm_out enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ keeps the sinks off
+
+* NMOS bias from the reference copy
+xmb ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit diode, 20 uA (4 um at l=0.5)
+
+* source followers, positive side
+xsp0 fol_p0 vbp vddi vddi sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2.5x unit, about 50 uA
+xsp1 fol_p1 vbp vddi vddi sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2.5x unit, about 50 uA
+xsp2 fol_p2 vbp vddi vddi sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2.5x unit, about 50 uA
+xsp3 fol_p3 vbp vddi vddi sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2.5x unit, about 50 uA
+xfp0 vss res_p0 fol_p0 fol_p0 sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ body on source, own n-well
+xfp1 vss res_p1 fol_p1 fol_p1 sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ body on source, own n-well
+xfp2 vss res_p2 fol_p2 fol_p2 sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ body on source, own n-well
+xfp3 vss res_p3 fol_p3 fol_p3 sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ body on source, own n-well
+
+* source followers, negative side
+xsn0 fol_n0 vbp vddi vddi sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2.5x unit, about 50 uA
+xsn1 fol_n1 vbp vddi vddi sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2.5x unit, about 50 uA
+xsn2 fol_n2 vbp vddi vddi sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2.5x unit, about 50 uA
+xsn3 fol_n3 vbp vddi vddi sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2.5x unit, about 50 uA
+xfn0 vss res_n0 fol_n0 fol_n0 sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ body on source, own n-well
+xfn1 vss res_n1 fol_n1 fol_n1 sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ body on source, own n-well
+xfn2 vss res_n2 fol_n2 fol_n2 sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ body on source, own n-well
+xfn3 vss res_n3 fol_n3 fol_n3 sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ body on source, own n-well
+
+* summing capacitors, about 72 fF, top plate on the summing node
+xcsp0 sum_p fol_p0 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcsp1 sum_p fol_p1 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcsp2 sum_p fol_p2 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcsp3 sum_p fol_p3 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcsn0 sum_n fol_n0 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcsn1 sum_n fol_n1 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcsn2 sum_n fol_n2 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcsn3 sum_n fol_n3 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+
+* feedback network, C_F about 144 fF for a gain of 2
+xcfp sum_p out_p sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+xcfn sum_n out_n sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+xrfp sum_p out_p vss sky130_fd_pr__res_high_po w=0.35 l=1800 $ about 1.8 Mohm, high-pass below 1 MHz at ff_hot
+xrfn sum_n out_n vss sky130_fd_pr__res_high_po w=0.35 l=1800 $ about 1.8 Mohm, high-pass below 1 MHz at ff_hot
+xrstp sum_p amp_rst out_p vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ shorts C_F in reset
+xrstn sum_n amp_rst out_n vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ shorts C_F in reset
+
+* input pair and tail
+xinp fold_p in_p tail vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ gm sets the bandwidth
+xinn fold_n in_n tail vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ gm sets the bandwidth
+xtail tail ibias vss vss sky130_fd_pr__nfet_01v8 w=220 l=0.5 ad=63.8 as=63.8 pd=440.58 ps=440.58 $ 55x unit
+
+* folded cascode
+xtopp fold_p vbp vddi vddi sky130_fd_pr__pfet_01v8_lvt w=192 l=0.5 ad=55.68 as=55.68 pd=384.58 ps=384.58 $ 48x unit
+xtopn fold_n vbp vddi vddi sky130_fd_pr__pfet_01v8_lvt w=192 l=0.5 ad=55.68 as=55.68 pd=384.58 ps=384.58 $ 48x unit
+xcpp out_p vcasp fold_p vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ folding-node pole
+xcpn out_n vcasp fold_n vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ folding-node pole
+xcnp out_p vcasn sink_p vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ output resistance
+xcnn out_n vcasn sink_n vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ output resistance
+xskp sink_p cm_gate vss vss sky130_fd_pr__nfet_01v8 w=28 l=0.5 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ 7x unit, gate from the CMFB
+xskn sink_n cm_gate vss vss sky130_fd_pr__nfet_01v8 w=28 l=0.5 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ 7x unit, gate from the CMFB
+
+* CMFB sensing capacitors, about 32 fF
+xc1p out_p cm_out sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xc1n out_n cm_out sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+
+* CMFB switched capacitors, about 18 fF
+* C2 is charged to vcm - ibias on cm_ph1, which is where C1 must sit when the output CM is right.
+xc2p top_p bot_p sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xc2n top_n bot_n sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xs1tp top_p cm_ph1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
+xs1bp bot_p cm_ph1 ibias vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
+xs2tp top_p cm_ph2 out_p vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
+xs2bp bot_p cm_ph2 cm_out vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
+xs1tn top_n cm_ph1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
+xs1bn bot_n cm_ph1 ibias vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
+xs2tn top_n cm_ph2 out_n vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
+xs2bn bot_n cm_ph2 cm_out vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
+
+* CMFB preset in reset
+xprp out_p amp_rst vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
+xprn out_n amp_rst vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
+xprc cm_out amp_rst ibias vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
+
+* output clamp while out_en is low
+xoinv_p out_enb out_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic only
+xoinv_n out_enb out_en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ logic only
+xclamp out_p out_enb out_n vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 1 kohm across the outputs
+
+* wire loads
+cw_vbp vbp vss 20f $ 100 um
+cw_fol_p0 fol_p0 vss 6f $ 10 um plus the follower n-well
+cw_fol_p1 fol_p1 vss 6f $ 10 um plus the follower n-well
+cw_fol_p2 fol_p2 vss 6f $ 10 um plus the follower n-well
+cw_fol_p3 fol_p3 vss 6f $ 10 um plus the follower n-well
+cw_fol_n0 fol_n0 vss 6f $ 10 um plus the follower n-well
+cw_fol_n1 fol_n1 vss 6f $ 10 um plus the follower n-well
+cw_fol_n2 fol_n2 vss 6f $ 10 um plus the follower n-well
+cw_fol_n3 fol_n3 vss 6f $ 10 um plus the follower n-well
+cw_res_p0 res_p0 vss 2f $ 10 um
+cw_res_p1 res_p1 vss 2f $ 10 um
+cw_res_p2 res_p2 vss 2f $ 10 um
+cw_res_p3 res_p3 vss 2f $ 10 um
+cw_res_n0 res_n0 vss 2f $ 10 um
+cw_res_n1 res_n1 vss 2f $ 10 um
+cw_res_n2 res_n2 vss 2f $ 10 um
+cw_res_n3 res_n3 vss 2f $ 10 um
+cw_sum_p sum_p vss 8f $ 40 um
+cw_sum_n sum_n vss 8f $ 40 um
+cw_in_p in_p vss 2f $ 10 um
+cw_in_n in_n vss 2f $ 10 um
+cw_tail tail vss 2f $ 10 um
+cw_fold_p fold_p vss 4f $ 20 um
+cw_fold_n fold_n vss 4f $ 20 um
+cw_sink_p sink_p vss 2f $ 10 um
+cw_sink_n sink_n vss 2f $ 10 um
+cw_out_p out_p vss 10f $ 50 um
+cw_out_n out_n vss 10f $ 50 um
+cw_cm_out cm_out vss 4f $ 20 um
+cw_cm_gate cm_gate vss 4f $ 20 um
+cw_top_p top_p vss 1f $ 5 um
+cw_top_n top_n vss 1f $ 5 um
+cw_bot_p bot_p vss 1f $ 5 um
+cw_bot_n bot_n vss 1f $ 5 um
+cw_out_enb out_enb vss 2f $ 10 um
+cw_vcasp vcasp vss 4f $ 20 um
+cw_vcasn vcasn vss 4f $ 20 um
+cw_vcm vcm vss 4f $ 20 um
+cw_ibias ibias vss 4f $ 20 um
+cw_cm_ph1 cm_ph1 vss 4f $ 20 um
+cw_cm_ph2 cm_ph2 vss 4f $ 20 um
+cw_amp_rst amp_rst vss 4f $ 20 um
+cw_out_en out_en vss 2f $ 10 um
+cw_en en vss 2f $ 10 um
+cw_enb enb vss 10f $ 50 um
+cw_vddi vddi vss 20f $ 100 um
+.ends sum_amp

@@ -1,0 +1,70 @@
+source [file join $root measure fit.tcl]
+
+# Writes a wrdata-style file of out_p/out_n around 0.9 V holding the given tones
+proc writeOutput {path tones} {
+    set pi [expr {acos(-1)}]
+    set handle [open $path w]
+    puts $handle "time v(out_p) v(out_n)"
+    for {set i 0} {$i <= 6250} {incr i} {
+        set t [expr {$i * 20e-12}]
+        set y 0.0
+        foreach tone $tones {
+            lassign $tone frequency amplitude phase
+            set y [expr {$y + $amplitude * cos(2 * $pi * $frequency * $t + $phase)}]
+        }
+        puts $handle [format "%.6e %.9f %.9f" $t [expr {0.9 + $y / 2}] [expr {0.9 - $y / 2}]]
+    }
+    close $handle
+}
+
+proc runPost {bench folder} {
+    global root
+    return [exec tclsh [file join $root measure post.tcl] $bench $folder]
+}
+
+proc figure {text name} {
+    if {![regexp -line "^$name = (\\S+)$" $text -> value]} {
+        error "no $name in: $text"
+    }
+    return $value
+}
+
+set folder [file join [file dirname [file normalize [info script]]] .. build tests post]
+file delete -force $folder
+file mkdir $folder
+
+test "combine gain from three written runs" {
+    writeOutput [file join $folder both.txt] {{10e6 0.036 0.2}}
+    writeOutput [file join $folder alone_a.txt] {{10e6 0.018 0.2}}
+    writeOutput [file join $folder alone_b.txt] {{10e6 0.020 0.2}}
+    near [figure [runPost combine $folder] gain_db] [expr {20 * log10(1.8)}] 0.01
+}
+
+test "timing figures from written runs, B 7 ps late in carrier and 300 ps in group" {
+    set pi [expr {acos(-1)}]
+    set tonesB {}
+    foreach {offset phase} {10e6 0.4 40e6 -2.0} {
+        lappend tonesB [list $offset 0.02 [expr {$phase - 2 * $pi * (1e9 * 7e-12 + $offset * 300e-12)}]]
+    }
+    writeOutput [file join $folder alone_a.txt] {{10e6 0.02 0.4} {40e6 0.02 -2.0}}
+    writeOutput [file join $folder alone_b.txt] $tonesB
+    set text [runPost timing $folder]
+    near [figure $text error_ps] 7 1
+    near [figure $text group_error_ps] 300 10
+    near [figure $text error_signed_ps] 7 1
+}
+
+test "post fails on a missing run" {
+    file delete [file join $folder both.txt]
+    fails {runPost combine $folder} {both.txt does not exist}
+}
+
+test "post refuses an unknown bench" {
+    fails {runPost noise $folder} {usage}
+}
+
+test "a dead slice gives no timing figure" {
+    writeOutput [file join $folder alone_a.txt] {{10e6 2e-6 0.4} {40e6 2e-6 -2.0}}
+    writeOutput [file join $folder alone_b.txt] {{10e6 2e-6 0.4} {40e6 2e-6 -2.0}}
+    fails {runPost timing $folder} {under the 1 mV floor}
+}
