@@ -23,34 +23,56 @@ Frequency-Scaling True-Time-Delays up to Three Carrier Cycles* (IEEE Solid-State
 
 ## Results
 
-All figures below come from schematic netlists (no layout is drawn yet), simulated by
-`signoff sim signoff/delay_sampler.toml BENCH` or by a whole `signoff run` of the same
-configuration on 2026-12-19, with the corners of the locked limits. The last column names the run.
-The slice works at tt and ff_hot. At ss_cold the LO generator's quarter pulses collapse, so no
-switch is driven and every slice row fails there (see doc/design_notes.md); signoff/pending lists
-each open row.
+Every figure below comes from schematic netlists (no layout is drawn yet), from one whole
+`signoff run signoff/delay_sampler.toml` made by `.ci/run` in a fresh clone on 2026-12-19, with
+the corners of the locked limits. The slice works at tt and ff_hot. At ss_cold the LO
+generator's quarter pulses collapse, so no switch is driven and every slice row gives no figure
+there (doc/design_notes.md has the cause); signoff/pending lists each open row.
 
-| Row | Limit | tt | ff_hot | ss_cold | Run |
-|---|---|---|---|---|---|
-| function_typical, steer.gain_db | at least 5.0 dB | 5.96 | | | `signoff run`, bench steer |
-| function_corners, steer.gain_db | at least 5.0 dB | 5.96 | 6.01 | -0.92 | `signoff run`, bench steer |
-| combining_gain, combine.gain_db | at least 5.0 dB | 6.01 | 6.02 | 1.95 | `signoff run`, bench combine |
-| timing_error, timing.error_ps (codes 0, 1, 2, 3, 12) | at most 20 ps | 0.0 to 2.7 | | no tone | `signoff run`, bench timing |
-| whole_cycle_delay, timing.group_error_ps | at most 250 ps | 0.0 to 22.2 | | no tone | `signoff run`, bench timing |
-| alias_rejection, alias.rejection_db | at least 26 dB | 29.8 | | | `signoff sim ... alias --corner tt` |
-| bandwidth, bw.bw_mhz | at least 50 MHz | beyond 90 (-0.83 dB at 50 MHz) | | | `signoff sim ... bw --corner tt` |
-| lo_window_margin, lo.margin_ps | at least 100 ps | 130 | | no pulses | bench lo at tt, by hand |
-| lo_resample_guard, lo.guard_ps | at least 20 ps | 31.5 | | no pulses | bench lo at tt, by hand |
-| sampler_memory, sampler.memory | at most 0.06 | 0.051 | 0.052 | 0.051 | bench sampler, by hand |
-| sampler_mixer_tau, sampler.mixer_tau_ps | at most 150 ps | 105 | 91 | 136 | bench sampler, by hand |
-| amp_stability, stability.pm_deg | at least 60 deg | 91.5 | 92.7 | 91.4 | bench stability, by hand |
-| cmfb_stability, stability.cm_pm_deg | at least 45 deg | 89.5 | 92.8 | 83.1 | bench stability, by hand |
-| bias_startup, startup.iref_ua | at least 5 uA | 20.6 | 29.2 | 13.6 | bench startup, by hand |
-| amp_bandwidth, amp.bw_mhz | at least 200 MHz | 250 | 266 | 206 | bench amp, by hand |
-| noise_figure (stretch), noise.nf_db | at most 20 dB | 32.3 (estimate) | | | bench noise at tt, by hand |
+| Row | Limit | tt | ff_hot | ss_cold |
+|---|---|---|---|---|
+| function_typical, steer.gain_db | at least 5.0 dB | 5.96 | | |
+| function_corners, steer.gain_db | at least 5.0 dB | 5.96 | 6.01 | no tone |
+| combining_gain, combine.gain_db | at least 5.0 dB | 6.01 | 6.02 | no tone |
+| moving_sum_output, steer.amp_a_mv | at least 5 mV | 17.8 | 14.7 | no tone |
+| timing_error, timing.error_ps, worst of codes 0, 1, 2, 3, 12 | at most 20 ps | 2.7 | 0.8 | no tone |
+| whole_cycle_delay, timing.group_error_ps, worst of the same | at most 250 ps | 22.2 | 1.5 | no tone |
+| alias_rejection, alias.rejection_db | at least 26 dB | 27.5 | 32.3 | no tone |
+| bandwidth, bw.bw_mhz | at least 50 MHz | beyond 90 | beyond 90 | no tone |
+| wake_up, wake.wake_ns (bench sources, no sequencer) | at most 200 ns | 182 | 130 | no tone |
+| active_power, power.power_mw | at most 13 mW | 11.27 | | |
+| power_down_current, pd.idd_ua | at most 2 uA | | 14.2 | |
+| amp_stability, stability.pm_deg | at least 60 deg | 91.5 | 92.7 | 91.4 |
+| cmfb_stability, stability.cm_pm_deg | at least 45 deg | 89.5 | 92.8 | 83.1 |
+| bias_startup, startup.iref_ua | at least 5 uA | 20.5 | 29.2 | 13.6 |
+| amp_bandwidth, amp.bw_mhz | at least 200 MHz | 250 | 266 | 206 |
+| amp_highpass, amp.hp_khz | at most 1000 kHz | 573 | 705 | 475 |
+| sampler_memory, sampler.memory | at most 0.06 | 0.051 | 0.052 | 0.051 |
+| sampler_mixer_tau, sampler.mixer_tau_ps | at most 150 ps | 105 | 91 | 136 |
+| sampler_resample_ron, sampler.ron_rs_ohm | at most 55 ohm | 35.3 | 32.9 | 48.6 |
+| lo_window_margin, lo.margin_ps | at least 100 ps | 130 | 246 | no pulses |
+| lo_resample_guard, lo.guard_ps | at least 20 ps | 31.5 | 28.1 | no pulses |
+| noise_figure (stretch, estimate), noise.nf_db | at most 20 dB | 32.3 | 33.6 | 31.3 |
 
-Empty cells were not run before this table was written; the CI log of `signoff run` has every
-figure. "By hand" means the bench deck run with ngspice and the corner's model section.
+The mismatch rows (timing, whole-cycle delay and alias, five fixed-seed samples at ss_cold) give
+no figure, as ss_cold does. Blank cells are corners that the row does not name. The model and the
+sequencer rows are not built yet.
+
+### Simulation time
+
+Wall time of each run in that `signoff run`, eight single-threaded ngspice runs side by side on
+8 cores; a whole-slice transient of 120 ns takes 4 to 5 minutes there, over the plan's budget of
+2 CPU minutes. The whole run took 64 minutes.
+
+| Bench | transients | tt | ss_cold |
+|---|---|---|---|
+| combine, steer | 3 x 120 ns | 920 s, 859 s | 724 s, 722 s |
+| timing (each code) | 2 x 120 ns | 571 to 638 s | 495 to 545 s |
+| alias, bw | 1 x 120 ns | 295 s, 278 s | 248 s, 229 s |
+| wake | 1 x 260 ns | 539 s | 440 s |
+| power | 1 x 60 ns | 164 s | |
+| lo | 1 x 30 ns | 120 s | 112 s |
+| amp, sampler, stability, startup, noise | block runs | under 20 s | under 20 s |
 
 ## Tools
 

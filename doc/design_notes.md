@@ -80,6 +80,16 @@ path was sized at tt, where each stage still completes inside a quarter cycle. I
 fix is to size the clock buffers, the quarter gates and the select trees for full swing at
 ss_cold, and to re-balance the resample guard at ff_hot afterwards.
 
+Two changes were tried on a scratch copy of the generator at ss_cold with the LO bench, and
+neither was kept. Doubling the clock buffers, the quarter gates and the select trees brought the
+antenna pulses back (1.56 V peaks, 1.69 V at the select output), but the resample pulse then
+vanished, because its start delay (a minimum inverter into a large one) grows with the corner
+faster than the quarter lasts. Adding two more inverters to each antenna path and a standard
+start delay gave a 0.84 V resample runt, a window margin of 0 ps and 115 pulses out of their
+slots at ss_cold: the window latches no longer track the pulse path there either. The next
+design must take the windows and the resample edges from the quarter-pulse timing itself, not
+from delay chains and clock-edge latches whose delay scales differently.
+
 ## Measurement
 
 **A dead slice read as a perfect one.** With no LO pulses at ss_cold, both paths of the timing
