@@ -19,8 +19,8 @@ proc trapezoids {time intervals} {
     return $values
 }
 
-# Ideal LO waves for code_a 0 and code_b 12; leads are the window changes before the gated pulses
-proc idealLo {lead negativeLead before after {moved ""}} {
+# Ideal LO waves for code_a 0 and code_b 12; the advances are the window changes before the gated pulses
+proc idealLo {advance negativeAdvance before after {moved ""}} {
     set frame 2e-9
     set time {}
     for {set t 0} {$t <= 30e-9 + 1e-15} {set t [expr {$t + 5e-12}]} {
@@ -40,14 +40,14 @@ proc idealLo {lead negativeLead before after {moved ""}} {
         dict for {output start} $starts {
             set pulses {}
             set windows {}
-            set windowLead [expr {[string index $output 1] eq "p" ? $lead : $negativeLead}]
+            set windowAdvance [expr {[string index $output 1] eq "p" ? $advance : $negativeAdvance}]
             for {set j -1} {$j < 8} {incr j} {
                 set at [expr {$frame + ($k + $start + 4 * $j) * 1e-9}]
                 if {"lo_$output$k" eq $moved} {
                     set at [expr {$at + 1e-9}]
                 }
                 lappend pulses [list $at [expr {$at + 0.25e-9}]]
-                lappend windows [list [expr {$at - $windowLead}] [expr {$at + 1e-9 - $windowLead}]]
+                lappend windows [list [expr {$at - $windowAdvance}] [expr {$at + 1e-9 - $windowAdvance}]]
             }
             dict set columns v(xlo.lo_$output$k) [trapezoids $time $pulses]
             dict set columns v(xlo.win_$output$k) [trapezoids $time $windows]
