@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 CONFIG := signoff/delay_sampler.toml
 CORNER ?= tt
 
-.PHONY: all tools slice test unit signoff bench clean
+.PHONY: all tools slice test unit signoff bench summary crossed clean
 
 all: tools slice
 
@@ -32,6 +32,18 @@ signoff: tools
 	done
 
 test: unit signoff
+
+# README results table from the last signoff run of $(CONFIG)
+summary:
+	tclsh scripts/results_summary.tcl -config $(CONFIG) -build build/signoff/$(basename $(notdir $(CONFIG))) \
+		-pending signoff/pending -readme README.md -commit $$(git rev-parse --short HEAD)
+
+# Block benches at the crossed corners, two runs at a time, reported in doc/crossed_corners.md
+crossed: tools
+	signoff validate crossed/crossed_corners.toml
+	tclsh scripts/crossed_corners.tcl run -runs build/crossed
+	tclsh scripts/crossed_corners.tcl report -runs build/crossed -output doc/crossed_corners.md \
+		-commit $$(git rev-parse --short HEAD)
 
 clean:
 	rm -rf build

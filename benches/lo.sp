@@ -1,16 +1,17 @@
-* lo: LO generator window margins, resample guard and pulse slots, sampler array as its load
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+* lo: LO generator pulses, windows and phase edges at three code pairs, sampler array as its load
 .include ../circuits/lo_gen.sp
 .include ../circuits/sampler_array.sp
 .param vdd=1.8
 .param code_a=0 code_b=12
 
-* Supply and controls; reset released at 3 ns
+* supply and controls
+* cnt_rst_n rises at 3.5 ns, half a cycle away from clk_i's edge, so the synchroniser never
+* samples it mid-edge.
 vsupply vdd 0 {vdd}
 vclk_en clk_en 0 {vdd}
-vcnt_rst_n cnt_rst_n 0 pwl(0 0 3n 0 3.1n {vdd})
+vcnt_rst_n cnt_rst_n 0 pwl(0 0 3.45n 0 3.55n {vdd})
 
-* Quadrature clocks through 50 ohm, 40 ps 10-90 %
+* quadrature clocks through 50 ohm, 40 ps 10-90 %
 vclk_ip sclk_ip 0 pulse(0 {vdd} 975p 50p 50p 450p 1n)
 vclk_in sclk_in 0 pulse({vdd} 0 975p 50p 50p 450p 1n)
 vclk_qp sclk_qp 0 pulse(0 {vdd} 1225p 50p 50p 450p 1n)
@@ -20,7 +21,7 @@ rclk_in sclk_in clk_in 50
 rclk_qp sclk_qp clk_qp 50
 rclk_qn sclk_qn clk_qn 50
 
-* Delay codes
+* delay codes
 vcode_a0 code_a0 0 {vdd*(code_a-2*floor(code_a/2))}
 vcode_a1 code_a1 0 {vdd*(floor(code_a/2)-2*floor(code_a/4))}
 vcode_a2 code_a2 0 {vdd*(floor(code_a/4)-2*floor(code_a/8))}
@@ -36,7 +37,7 @@ xlo vdd 0 clk_ip clk_in clk_qp clk_qn clk_en cnt_rst_n
 + lo_bp0 lo_bp1 lo_bp2 lo_bp3 lo_bn0 lo_bn1 lo_bn2 lo_bn3
 + rs0 rs1 rs2 rs3 cm_ph1 cm_ph2 amp_rst lo_gen
 
-* Sampler array as the load, antennas idle at 0.45 V through 50 ohm
+* sampler array as the load, antennas idle at 0.45 V through 50 ohm
 vrf rf 0 0.45
 rrfa_p rf rfa_p 50
 rrfa_n rf rfa_n 50
@@ -45,6 +46,8 @@ rrfb_n rf rfb_n 50
 xsampler 0 rfa_p rfa_n rfb_p rfb_n lo_ap0 lo_ap1 lo_ap2 lo_ap3 lo_an0 lo_an1 lo_an2 lo_an3
 + lo_bp0 lo_bp1 lo_bp2 lo_bp3 lo_bn0 lo_bn1 lo_bn2 lo_bn3 rs0 rs1 rs2 rs3
 + res_p0 res_n0 res_p1 res_n1 res_p2 res_n2 res_p3 res_n3 sampler_array
+
+* follower inputs of the summing amplifier and the CMFB switch gates
 cbuf_p0 res_p0 0 10f
 cbuf_n0 res_n0 0 10f
 cbuf_p1 res_p1 0 10f
@@ -62,34 +65,48 @@ camp_rst amp_rst 0 20f
 .control
 set wr_singlescale
 set wr_vecnames
+save i(vsupply) v(vdd) xlo.ph0 xlo.ph1 xlo.ph2 xlo.ph3
++ xlo.sa xlo.ea xlo.sba xlo.eba xlo.wpa1 xlo.wpa0 xlo.ja1 xlo.ja0
++ xlo.sb xlo.eb xlo.sbb xlo.ebb xlo.wpb1 xlo.wpb0 xlo.jb1 xlo.jb0 xlo.sr xlo.er xlo.jr1 xlo.jr0
++ lo_ap0 lo_ap1 lo_ap2 lo_ap3 lo_an0 lo_an1 lo_an2 lo_an3
++ lo_bp0 lo_bp1 lo_bp2 lo_bp3 lo_bn0 lo_bn1 lo_bn2 lo_bn3 rs0 rs1 rs2 rs3 cm_ph1 cm_ph2 amp_rst
+
 tran 10p 30n 0 10p
 meas tran idd_avg avg i(vsupply) from=14n to=30n
 let power_mw = abs(idd_avg)*v(vdd)[0]*1e3
 echo "power_mw = $&power_mw"
-let qa_p = v(xlo.qa_p)
-let qa_n = v(xlo.qa_n)
-let qb_p = v(xlo.qb_p)
-let qb_n = v(xlo.qb_n)
-let win_ap0 = v(xlo.win_ap0)
-let win_ap1 = v(xlo.win_ap1)
-let win_ap2 = v(xlo.win_ap2)
-let win_ap3 = v(xlo.win_ap3)
-let win_an0 = v(xlo.win_an0)
-let win_an1 = v(xlo.win_an1)
-let win_an2 = v(xlo.win_an2)
-let win_an3 = v(xlo.win_an3)
-let win_bp0 = v(xlo.win_bp0)
-let win_bp1 = v(xlo.win_bp1)
-let win_bp2 = v(xlo.win_bp2)
-let win_bp3 = v(xlo.win_bp3)
-let win_bn0 = v(xlo.win_bn0)
-let win_bn1 = v(xlo.win_bn1)
-let win_bn2 = v(xlo.win_bn2)
-let win_bn3 = v(xlo.win_bn3)
-wrdata lo_wave.txt qa_p qa_n qb_p qb_n
-+ lo_ap0 lo_ap1 lo_ap2 lo_ap3 lo_an0 lo_an1 lo_an2 lo_an3
-+ lo_bp0 lo_bp1 lo_bp2 lo_bp3 lo_bn0 lo_bn1 lo_bn2 lo_bn3 rs0 rs1 rs2 rs3
-+ win_ap0 win_ap1 win_ap2 win_ap3 win_an0 win_an1 win_an2 win_an3
-+ win_bp0 win_bp1 win_bp2 win_bp3 win_bn0 win_bn1 win_bn2 win_bn3 cm_ph1 cm_ph2 amp_rst
+wrdata lo_wave_0_12.txt v(xlo.ph0) v(xlo.ph1) v(xlo.ph2) v(xlo.ph3)
++ v(xlo.sa) v(xlo.ea) v(xlo.sba) v(xlo.eba) v(xlo.wpa1) v(xlo.wpa0) v(xlo.ja1) v(xlo.ja0)
++ v(xlo.sb) v(xlo.eb) v(xlo.sbb) v(xlo.ebb) v(xlo.wpb1) v(xlo.wpb0) v(xlo.jb1) v(xlo.jb0)
++ v(xlo.sr) v(xlo.er) v(xlo.jr1) v(xlo.jr0)
++ v(lo_ap0) v(lo_ap1) v(lo_ap2) v(lo_ap3) v(lo_an0) v(lo_an1) v(lo_an2) v(lo_an3)
++ v(lo_bp0) v(lo_bp1) v(lo_bp2) v(lo_bp3) v(lo_bn0) v(lo_bn1) v(lo_bn2) v(lo_bn3)
++ v(rs0) v(rs1) v(rs2) v(rs3) v(cm_ph1) v(cm_ph2) v(amp_rst)
+
+alterparam code_a=5
+alterparam code_b=10
+reset
+tran 10p 30n 0 10p
+wrdata lo_wave_5_10.txt v(xlo.ph0) v(xlo.ph1) v(xlo.ph2) v(xlo.ph3)
++ v(xlo.sa) v(xlo.ea) v(xlo.sba) v(xlo.eba) v(xlo.wpa1) v(xlo.wpa0) v(xlo.ja1) v(xlo.ja0)
++ v(xlo.sb) v(xlo.eb) v(xlo.sbb) v(xlo.ebb) v(xlo.wpb1) v(xlo.wpb0) v(xlo.jb1) v(xlo.jb0)
++ v(xlo.sr) v(xlo.er) v(xlo.jr1) v(xlo.jr0)
++ v(lo_ap0) v(lo_ap1) v(lo_ap2) v(lo_ap3) v(lo_an0) v(lo_an1) v(lo_an2) v(lo_an3)
++ v(lo_bp0) v(lo_bp1) v(lo_bp2) v(lo_bp3) v(lo_bn0) v(lo_bn1) v(lo_bn2) v(lo_bn3)
++ v(rs0) v(rs1) v(rs2) v(rs3) v(cm_ph1) v(cm_ph2) v(amp_rst)
+
+alterparam code_a=11
+alterparam code_b=15
+reset
+tran 10p 30n 0 10p
+wrdata lo_wave_11_15.txt v(xlo.ph0) v(xlo.ph1) v(xlo.ph2) v(xlo.ph3)
++ v(xlo.sa) v(xlo.ea) v(xlo.sba) v(xlo.eba) v(xlo.wpa1) v(xlo.wpa0) v(xlo.ja1) v(xlo.ja0)
++ v(xlo.sb) v(xlo.eb) v(xlo.sbb) v(xlo.ebb) v(xlo.wpb1) v(xlo.wpb0) v(xlo.jb1) v(xlo.jb0)
++ v(xlo.sr) v(xlo.er) v(xlo.jr1) v(xlo.jr0)
++ v(lo_ap0) v(lo_ap1) v(lo_ap2) v(lo_ap3) v(lo_an0) v(lo_an1) v(lo_an2) v(lo_an3)
++ v(lo_bp0) v(lo_bp1) v(lo_bp2) v(lo_bp3) v(lo_bn0) v(lo_bn1) v(lo_bn2) v(lo_bn3)
++ v(rs0) v(rs1) v(rs2) v(rs3) v(cm_ph1) v(cm_ph2) v(amp_rst)
+
+rusage totaltime
 .endc
 .end

@@ -1,5 +1,4 @@
 * noise: noise figure estimate from .noise, antenna A positive switches and resampler of branch 0 held on
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../circuits/sampler_array.sp
 .include ../circuits/sum_amp.sp
 .include ../circuits/bias_gen.sp
@@ -13,12 +12,9 @@ ven en 0 {vdd}
 vout_en out_en 0 {vdd}
 vrst amp_rst 0 0
 
-* One static CMFB phase; cm_out is then a floating plate, so it gets the settled level of the
-* switched capacitors through 1 Gohm, open at every frequency of interest
+* One static CMFB phase
 vph1 cm_ph1 0 0
 vph2 cm_ph2 0 {vdd}
-ecm_dc cm_dc 0 vol='v(ibias) + (v(out_p) + v(out_n))/2 - v(vcm)'
-rcm_dc cm_dc cm_ctl 1g
 
 * Antenna A from one differential source, 50 ohm per side; antenna B idle at 0.45 V
 vin in 0 dc 0 ac 1

@@ -1,5 +1,4 @@
 * pd: supply current in power-down, clocks running and gated at their first gate
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ff
 .include ../circuits/delay_slice.sp
 .include slice_rig.sp
 

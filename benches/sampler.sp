@@ -1,5 +1,4 @@
 * Sampler array testbench
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../circuits/sampler_array.sp
 .param vdd=1.8
 

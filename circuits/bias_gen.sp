@@ -18,15 +18,15 @@ xm4 vbp vbp vddb vddb sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8
 xrs nres vss vss sky130_fd_pr__res_high_po w=0.35 l=4 $ about 4.6 kohm, sets 20 uA at tt
 
 * reference copies
-xm5 ibias vbp vddb vddb sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 copy into sum_amp
+xm5 ibias vbp vddb vddb sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two units, 40 uA into sum_amp, charges ibias twice as fast at wake-up
 xm6 vcasn vbp vddb vddb sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ PMOS unit
 xm7 vcasn vcasn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ weak diode, leaves about 0.25 V on the sinks
 xm8 vcasp vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ NMOS unit
 xm9 vcasp vcasp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ weak diode, leaves about 0.3 V on the PMOS sources
 
 * output common-mode reference, 0.55 vdd
-xrt vdd vcm vss sky130_fd_pr__res_high_po w=0.35 l=90 $ 0.45 of about 200 kohm
-xrb vcm ndiv vss sky130_fd_pr__res_high_po w=0.35 l=110 $ 0.55 of about 200 kohm
+xrt vdd vcm vss sky130_fd_pr__res_high_po w=0.35 l=45 $ 0.45 of about 100 kohm
+xrb vcm ndiv vss sky130_fd_pr__res_high_po w=0.35 l=55 $ 0.55 of about 100 kohm
 xmdiv ndiv en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch
 
 * power-down clamps
@@ -36,11 +36,13 @@ xoffc vcasn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 
 * start-up
 * kick is pulled high while the core is off and pulls vbp down through xsu_i.
-* Once xm1 conducts, xsu_s wins against the weak pull-up and xsu_i turns off.
-xsu_p kick enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, about 1 uA once started
+* Once xm1 conducts, xsu_s wins against the pull-up and xsu_i turns off. The pull-up is strong
+* enough to raise kick in a few ns, because the first cut took 65 ns at tt and 114 ns at ss_cold
+* to bias the amplifier.
+xsu_p kick enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 6 uA, under a third of what xsu_s sinks once started
 xsu_s kick vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ NMOS unit
 xsu_c kick enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds kick low in power-down
-xsu_i vbp kick vbn vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ start current
+xsu_i vbp kick vbn vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ start current
 
 * wire loads
 cw_en en vss 2f $ 10 um

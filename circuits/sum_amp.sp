@@ -6,29 +6,29 @@
 * The lvt current sources leak about 15 nA/um at ff_hot with their gates at vdd, so an hvt header cuts them off.
 xeinv_p enb en vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the header gate
 xeinv_n enb en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the header gate
-xhdr vddi enb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=400 l=0.15 ad=116 as=116 pd=800.58 ps=800.58 $ 1.7 mA, about 15 mV drop
+xhdr vddi enb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=400 l=0.15 ad=116 as=116 pd=800.58 ps=800.58 $ 1.9 mA, about 16 mV drop
 xoffp vbp en vddi vddi sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
 xoffn ibias enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stops the mirrors multiplying leakage
 xoffc cm_out enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ keeps the sinks off
 
 * NMOS bias from the reference copy
-xmb ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit diode, 20 uA (4 um at l=0.5)
+xmb ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two units, 40 uA, so that ibias charges its 1 pF of gates in time
 
 * source followers, positive side
-xsp0 fol_p0 vbp vddi vddi sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2.5x unit, about 50 uA
-xsp1 fol_p1 vbp vddi vddi sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2.5x unit, about 50 uA
-xsp2 fol_p2 vbp vddi vddi sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2.5x unit, about 50 uA
-xsp3 fol_p3 vbp vddi vddi sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2.5x unit, about 50 uA
+xsp0 fol_p0 vbp vddi vddi sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2.5x unit, about 45 uA
+xsp1 fol_p1 vbp vddi vddi sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2.5x unit, about 45 uA
+xsp2 fol_p2 vbp vddi vddi sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2.5x unit, about 45 uA
+xsp3 fol_p3 vbp vddi vddi sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2.5x unit, about 45 uA
 xfp0 vss res_p0 fol_p0 fol_p0 sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ body on source, own n-well
 xfp1 vss res_p1 fol_p1 fol_p1 sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ body on source, own n-well
 xfp2 vss res_p2 fol_p2 fol_p2 sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ body on source, own n-well
 xfp3 vss res_p3 fol_p3 fol_p3 sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ body on source, own n-well
 
 * source followers, negative side
-xsn0 fol_n0 vbp vddi vddi sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2.5x unit, about 50 uA
-xsn1 fol_n1 vbp vddi vddi sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2.5x unit, about 50 uA
-xsn2 fol_n2 vbp vddi vddi sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2.5x unit, about 50 uA
-xsn3 fol_n3 vbp vddi vddi sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2.5x unit, about 50 uA
+xsn0 fol_n0 vbp vddi vddi sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2.5x unit, about 45 uA
+xsn1 fol_n1 vbp vddi vddi sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2.5x unit, about 45 uA
+xsn2 fol_n2 vbp vddi vddi sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2.5x unit, about 45 uA
+xsn3 fol_n3 vbp vddi vddi sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2.5x unit, about 45 uA
 xfn0 vss res_n0 fol_n0 fol_n0 sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ body on source, own n-well
 xfn1 vss res_n1 fol_n1 fol_n1 sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ body on source, own n-well
 xfn2 vss res_n2 fol_n2 fol_n2 sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ body on source, own n-well
@@ -45,49 +45,88 @@ xcsn2 sum_n fol_n2 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xcsn3 sum_n fol_n3 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
 * feedback network, C_F about 144 fF for a gain of 2
-xcfp sum_p out_p sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-xcfn sum_n out_n sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-xrfp sum_p out_p vss sky130_fd_pr__res_high_po w=0.35 l=1800 $ about 1.8 Mohm, high-pass below 1 MHz at ff_hot
-xrfn sum_n out_n vss sky130_fd_pr__res_high_po w=0.35 l=1800 $ about 1.8 Mohm, high-pass below 1 MHz at ff_hot
-xrstp sum_p amp_rst out_p vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ shorts C_F in reset
-xrstn sum_n amp_rst out_n vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ shorts C_F in reset
+xcfp sum_p ota_p sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+xcfn sum_n ota_n sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+xrfp sum_p ota_p vss sky130_fd_pr__res_high_po w=0.35 l=1800 $ about 1.8 Mohm, high-pass below 1 MHz at ff_hot
+xrfn sum_n ota_n vss sky130_fd_pr__res_high_po w=0.35 l=1800 $ about 1.8 Mohm, high-pass below 1 MHz at ff_hot
+xrstp sum_p amp_rst ota_p vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ shorts C_F in reset
+xrstn sum_n amp_rst ota_n vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ shorts C_F in reset
 
 * input pair and tail
-xinp fold_p in_p tail vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ gm sets the bandwidth
-xinn fold_n in_n tail vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ gm sets the bandwidth
-xtail tail ibias vss vss sky130_fd_pr__nfet_01v8 w=220 l=0.5 ad=63.8 as=63.8 pd=440.58 ps=440.58 $ 55x unit
+* Every device of a mirror family is drawn in fingers of the 4 um unit, because the kit bins its
+* models on the finger width, and a single 220 um stripe ran 3 % above 55 unit diodes.
+xinp fold_p in_p tail vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 540 uA, gm sets the bandwidth
+xinn fold_n in_n tail vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 540 uA, gm sets the bandwidth
+xtail tail ibias vss vss sky130_fd_pr__nfet_01v8 w=224 l=0.5 nf=56 ad=64.96 as=64.96 pd=448.58 ps=448.58 $ 56 units, 1080 uA
 
 * folded cascode
-xtopp fold_p vbp vddi vddi sky130_fd_pr__pfet_01v8_lvt w=192 l=0.5 ad=55.68 as=55.68 pd=384.58 ps=384.58 $ 48x unit
-xtopn fold_n vbp vddi vddi sky130_fd_pr__pfet_01v8_lvt w=192 l=0.5 ad=55.68 as=55.68 pd=384.58 ps=384.58 $ 48x unit
-xcpp out_p vcasp fold_p vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ folding-node pole
-xcpn out_n vcasp fold_n vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ folding-node pole
-xcnp out_p vcasn sink_p vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ output resistance
-xcnn out_n vcasn sink_n vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ output resistance
-xskp sink_p cm_gate vss vss sky130_fd_pr__nfet_01v8 w=28 l=0.5 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ 7x unit, gate from the CMFB
-xskn sink_n cm_gate vss vss sky130_fd_pr__nfet_01v8 w=28 l=0.5 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ 7x unit, gate from the CMFB
+xtopp fold_p vbp vddi vddi sky130_fd_pr__pfet_01v8_lvt w=192 l=0.5 nf=48 ad=55.68 as=55.68 pd=384.58 ps=384.58 $ 48 units, 750 uA, 0.38 V across it
+xtopn fold_n vbp vddi vddi sky130_fd_pr__pfet_01v8_lvt w=192 l=0.5 nf=48 ad=55.68 as=55.68 pd=384.58 ps=384.58 $ 48 units, 750 uA, 0.38 V across it
+xcpp ota_p vcasp fold_p vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 ad=29 as=29 pd=200.58 ps=200.58 $ 210 uA, wide for headroom at ff_hot
+xcpn ota_n vcasp fold_n vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 ad=29 as=29 pd=200.58 ps=200.58 $ 210 uA, wide for headroom at ff_hot
+xcnp ota_p vcasn sink_p vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 210 uA, output resistance
+xcnn ota_n vcasn sink_n vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 210 uA, output resistance
+xskp sink_p cm_gate vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=10 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 10 units, 210 uA, gate from the CMFB
+xskn sink_n cm_gate vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=10 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 10 units, 210 uA, gate from the CMFB
+
+* output pole, about 140 MHz with the 0.5 pF load
+* The feedback and the CMFB sense the OTA's own outputs ahead of it, so the loops do not see it.
+xrop ota_p out_p vss sky130_fd_pr__res_high_po w=1 l=4.6 $ about 1.9 kohm
+xron ota_n out_n vss sky130_fd_pr__res_high_po w=1 l=4.6 $ about 1.9 kohm
+xcop out_p vss sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 $ about 0.1 pF
+xcon out_n vss sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 $ about 0.1 pF
 
 * CMFB sensing capacitors, about 32 fF
-xc1p out_p cm_out sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xc1n out_n cm_out sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xc1p ota_p cm_out sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xc1n ota_n cm_out sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
-* CMFB switched capacitors, about 18 fF
-* C2 is charged to vcm - ibias on cm_ph1, which is where C1 must sit when the output CM is right.
-xc2p top_p bot_p sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xc2n top_n bot_n sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xs1tp top_p cm_ph1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
-xs1bp bot_p cm_ph1 ibias vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
-xs2tp top_p cm_ph2 out_p vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
-xs2bp bot_p cm_ph2 cm_out vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
-xs1tn top_n cm_ph1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
-xs1bn bot_n cm_ph1 ibias vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
-xs2tn top_n cm_ph2 out_n vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
-xs2bn bot_n cm_ph2 cm_out vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
+* CMFB switched capacitors, about 32 fF
+* C2 is charged to cm_held - cm_ref on cm_ph1, which is where C1 sat at the end of reset.
+* Minimum switches on a C2 as large as C1 keep their charge from offsetting the CM by more than a
+* few mV, since the reset state is taken with the phases standing.
+xc2p top_p bot_p sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xc2n top_n bot_n sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xs1tp top_p cm_ph1 cm_held vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ switch
+xs1bp bot_p cm_ph1 cm_ref vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ switch
+xs2tp top_p cm_ph2 ota_p vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ switch
+xs2bp bot_p cm_ph2 cm_out vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ switch
+xs1tn top_n cm_ph1 cm_held vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ switch
+xs1bn bot_n cm_ph1 cm_ref vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ switch
+xs2tn top_n cm_ph2 ota_n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ switch
+xs2bn bot_n cm_ph2 cm_out vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ switch
 
-* CMFB preset in reset
-xprp out_p amp_rst vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
-xprn out_n amp_rst vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
-xprc cm_out amp_rst ibias vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
+* CMFB references, held from reset
+* In reset cm_held samples the output CM that the servo below has set, and cm_ref the sink gate
+* voltage that holds it. After reset both hold for C2, so the switched capacitors start in their own
+* steady state and do not pull against the servo's offset after release.
+* C2 needs no preset of its own: cm_ph1 stands high through reset in the slice, and a running ph2
+* would short the outputs to the references through such a preset.
+xref cm_ref vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ about 200 fF, so that switch charge moves it by 1 to 2 mV
+xprc cm_out amp_rst cm_ref vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, its charge lands on cm_ref
+xheld cm_held vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ about 200 fF
+xhnp cm_held amp_rst ota_p vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ samples ota_p
+xhnn cm_held amp_rst ota_n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ samples ota_n
+xhpp cm_held rstb ota_p vddi sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ passes the CM at ss_cold, cancels charge
+xhpn cm_held rstb ota_n vddi sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ passes the CM at ss_cold, cancels charge
+xvcm vcm vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ about 200 fF, steadies vcm against the servo gate charge
+
+* CM servo
+* A degenerated pair compares the output CM with vcm and integrates the error on cm_out. Its inputs
+* are gates, so vcm carries no preset current. Degeneration keeps its gain under the C1 path of the
+* CM loop for stability, while the tails still give 9 uA to slew cm_out up from power-down. It stays
+* on after reset, so a reset that ends before the bias has settled costs CM settling time, not a
+* wrong CM for the whole burst.
+xsvap srv_a ota_p srv_sa vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ senses ota_p
+xsvan srv_a ota_n srv_sa vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ senses ota_n
+xsvbp cm_out vcm srv_sb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xsvap
+xsvbn cm_out vcm srv_sb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xsvan
+xsvrd srv_sa srv_sb vss sky130_fd_pr__res_high_po w=0.35 l=50 $ about 50 kohm
+xsvta srv_sa ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 9 uA
+xsvtb srv_sb ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 9 uA
+xsvla srv_a srv_a vddi vddi sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror diode, long so that its drain sits near cm_out
+xsvlb cm_out srv_a vddi vddi sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror output
+xrinv_p rstb amp_rst vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ hvt, it sits off through power-down
+xrinv_n rstb amp_rst vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ logic only
 
 * output clamp while out_en is low
 xoinv_p out_enb out_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic only
@@ -121,10 +160,18 @@ cw_fold_p fold_p vss 4f $ 20 um
 cw_fold_n fold_n vss 4f $ 20 um
 cw_sink_p sink_p vss 2f $ 10 um
 cw_sink_n sink_n vss 2f $ 10 um
-cw_out_p out_p vss 10f $ 50 um
-cw_out_n out_n vss 10f $ 50 um
+cw_ota_p ota_p vss 8f $ 40 um
+cw_ota_n ota_n vss 8f $ 40 um
+cw_out_p out_p vss 4f $ 20 um
+cw_out_n out_n vss 4f $ 20 um
 cw_cm_out cm_out vss 4f $ 20 um
 cw_cm_gate cm_gate vss 4f $ 20 um
+cw_cm_ref cm_ref vss 4f $ 20 um
+cw_cm_held cm_held vss 4f $ 20 um
+cw_srv_a srv_a vss 2f $ 10 um
+cw_srv_sa srv_sa vss 1f $ 5 um
+cw_srv_sb srv_sb vss 1f $ 5 um
+cw_rstb rstb vss 2f $ 10 um
 cw_top_p top_p vss 1f $ 5 um
 cw_top_n top_n vss 1f $ 5 um
 cw_bot_p bot_p vss 1f $ 5 um

@@ -1,7 +1,8 @@
 Design review
 =============
 
-The plan was reviewed twice by working concrete cases through it by hand. No circuit was
+The plan was reviewed twice by working concrete cases through it by hand, the second time after
+the first cut had run. No circuit was
 simulated for the review itself. Each finding below holds for the plan as it then stood; the
 last column names the run or test that now covers it. Figures in that column come from the
 schematic runs named in the README's table of results.
@@ -84,3 +85,64 @@ schematic runs named in the README's table of results.
        and drives a summing capacitor C_S that is permanently on the summing node, so the output
        is C_S/C_F times the sum of the last four held samples.
      - ``combine``, ``steer`` and ``bw``: a slice that did not sum would show no baseband tone.
+   * - 10
+     - No pulse at ss_cold: the first generator formed a 250 ps pulse in its first gate and passed
+       it through six more stages, and it died in the first select gate.
+     - high
+     - Pulses formed only in the last gate from two full-width phases; windows from rings clocked
+       by each antenna's own ending phase.
+     - ``lo`` at every corner (rows ``lo_peak``, ``lo_window_margin``, ``lo_slots``). At the last
+       runs ss_cold still gives slot errors and no window margin, so these rows are pending there.
+   * - 11
+     - Wake-up set by the output common mode, which went to the rail at release and needed about
+       150 ns to return.
+     - high
+     - Outputs and CMFB plates preset in reset; the wake measure refuses a final window whose two
+       halves differ by more than 0.1 dB.
+     - ``wake`` at every corner; the test "a still-rising tone fails the final window" in
+       tests/test_post.tcl.
+   * - 12
+     - Resample taps hung extra loads on two of the four phase buffers, moving their edges by about
+       13 ps at ss_cold.
+     - high
+     - Every phase buffer drives four rotator inputs and one late-tap inverter whatever the codes,
+       and no flop clock.
+     - ``lo`` rows ``lo_edge_spread`` and ``lo_code_shift``; ``timing`` at codes 0 to 3.
+   * - 13
+     - The antenna pulses passed a multiplexer and the resample pulse did not, so at code 12 the
+       resample started inside antenna B's negative pulse.
+     - medium
+     - The resample phases pass a copy of the rotator path with its select tied, at twice the
+       width for twice the load.
+     - ``lo`` row ``lo_resample_guard``; ``combine`` at code 12. The guard is still negative at the
+       last runs, so the row is pending.
+   * - 14
+     - A transient that starts with the counter released finds identical flops in identical states.
+     - high
+     - Every transient starts with cnt_rst_n low and releases it at 3.45 ns.
+     - Every slice bench; ``lo`` slot errors.
+   * - 15
+     - Handing the release from I to Q leaves 250 ps for a flop at ss_cold.
+     - medium
+     - Rings on I or /Q take the release from the I flop and rings on Q or /I from the /Q flop,
+       each with at least half a cycle of set-up and hold.
+     - ``lo`` slot errors at every corner; ``timing`` at ss_cold.
+   * - 16
+     - A generator with every function of the plan needs about 700 transistors.
+     - medium
+     - Fewer transistors than the first cut's 760 as the target.
+     - Transistor count in doc/design_notes.md; the rebuilt generator has 822, so the target is
+       still open.
+   * - 17
+     - Under mismatch the first cut lost its output in two of five samples at tt, from a runt
+       resample pulse.
+     - high
+     - No node depends on a race or on the operating point; the lo bench runs with mismatch.
+     - ``lo`` rows ``lo_slots_mismatch``, ``lo_peak_mismatch`` and ``lo_window_margin_mismatch``
+       (five samples at tt and ss_cold) and the three mismatch rows of the specification.
+   * - 18
+     - The load on a quarter pulse depended on the codes, so antenna A lost 1.8 dB when B shared
+       its quarter.
+     - medium
+     - Rotators made of gates, whose inputs load every phase equally in every select state.
+     - ``lo`` rows ``lo_edge_spread`` and ``lo_code_shift`` at the code pairs (0, 12) and (6, 11).

@@ -222,6 +222,26 @@ proc fit::settled {envelope final tolerance} {
     return $settledAt
 }
 
+# Amplitude at one frequency over [end - span, end]. The two halves of that window are fitted
+# apart as well, and a window whose halves differ by more than tolerance (dB) is refused: a tone
+# that is still growing would otherwise pass for a settled one and move the settling point early.
+proc fit::final_amplitude {time values frequency end span tolerance {step 50e-12}} {
+    set start [expr {$end - $span}]
+    set middle [expr {$end - $span / 2.0}]
+    set whole [fit::amplitude [fit::tones $time $values $frequency $start $end $step 0] $frequency]
+    set first [fit::amplitude [fit::tones $time $values $frequency $start $middle $step 0] $frequency]
+    set second [fit::amplitude [fit::tones $time $values $frequency $middle $end $step 0] $frequency]
+    if {$first <= 0 || $second <= 0} {
+        error "the final window holds no tone at [expr {$frequency / 1e6}] MHz"
+    }
+    set change [expr {20 * log10($second / $first)}]
+    if {abs($change) > $tolerance} {
+        error [format "the output is not settled at the end of the run: the last %.0f ns moved %+.3f dB from the %.0f ns before, more than %.2f dB" \
+            [expr {$span / 2e-9}] $change [expr {$span / 2e-9}] $tolerance]
+    }
+    return $whole
+}
+
 # Gain of the combined output over the stronger of the two single inputs, in dB
 proc fit::combining_gain {both first second} {
     foreach value [list $both $first $second] {

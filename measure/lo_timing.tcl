@@ -1,4 +1,4 @@
-# Window margins, resample guard and pulse slots of the LO generator
+# Window margins, resample guard, pulse slots, peaks and phase edges of the LO generator
 
 source [file join [file dirname [info script]] waves.tcl]
 
@@ -34,51 +34,183 @@ proc lo::pulses {data name level after} {
     return $result
 }
 
-# Smallest time from a window change to the next gated pulse (after) and from the last gated
-# pulse to the change (order). Returns {after order} in seconds.
-proc lo::window_margins {data level after} {
-    variable outputs
-    set smallestAfter Inf
-    set smallestOrder Inf
-    set changes 0
-    foreach output $outputs {
-        set quarter "q[string index $output 0]_[expr {[string index $output 1] eq "p" ? "p" : "n"}]"
-        set gated [lo::pulses $data $quarter $level 0]
-        if {[llength $gated] == 0} {
-            error "quarter pulse $quarter never pulses"
+# Windows of the LO generator: the phase whose rise starts a gated pulse, the phase edge that ends
+# the last one, and the window bits. Each antenna has a window for its positive pulses (ended by
+# E falling, which is /E rising) and one for its negative pulses (ended by E rising); the
+# resampler's ends with er falling.
+proc lo::ring {ring} {
+    set rings [dict create \
+        a {start sa end eba edge rise bits {wpa1 wpa0}} \
+        an {start sba end ea edge rise bits {ja1 ja0}} \
+        b {start sb end ebb edge rise bits {wpb1 wpb0}} \
+        bn {start sbb end eb edge rise bits {jb1 jb0}} \
+        r {start sr end er edge fall bits {jr1 jr0}}]
+    if {![dict exists $rings $ring]} {
+        error "no window ring $ring"
+    }
+    return [dict get $rings $ring]
+}
+
+proc lo::rings {} {
+    return {a an b bn r}
+}
+
+# Margins of one window: from each window-bit change to the next rise of the starting phase
+# (margin), and from the last ending edge to the change (order). Returns {margin order} in
+# seconds, the smallest of each.
+proc lo::ring_margins {data ring level after} {
+    set names [lo::ring $ring]
+    set starts {}
+    foreach crossing [lo::edges $data [dict get $names start] $level 0] {
+        if {[lindex $crossing 1] eq "rise"} {
+            lappend starts [lindex $crossing 0]
         }
-        for {set branch 0} {$branch < 4} {incr branch} {
-            foreach change [lo::edges $data win_$output$branch $level $after] {
-                set time [lindex $change 0]
-                set next ""
-                set last ""
-                foreach pulse $gated {
-                    lassign $pulse rise fall
-                    if {$rise > $time && $next eq ""} {
-                        set next $rise
-                    }
-                    if {$fall < $time} {
-                        set last $fall
-                    }
-                    if {$rise <= $time && $fall >= $time} {
-                        set next $time
-                        set last $time
-                    }
-                }
-                if {$next ne ""} {
-                    set smallestAfter [expr {min($smallestAfter, $next - $time)}]
-                }
-                if {$last ne ""} {
-                    set smallestOrder [expr {min($smallestOrder, $time - $last)}]
-                }
-                incr changes
+    }
+    set ends {}
+    foreach crossing [lo::edges $data [dict get $names end] $level 0] {
+        if {[lindex $crossing 1] eq [dict get $names edge]} {
+            lappend ends [lindex $crossing 0]
+        }
+    }
+    set changes {}
+    foreach bit [dict get $names bits] {
+        foreach crossing [lo::edges $data $bit $level $after] {
+            lappend changes [lindex $crossing 0]
+        }
+    }
+    if {[llength $changes] == 0} {
+        error "the window bits of ring $ring never change after [format %.3g $after] s"
+    }
+    if {[llength $starts] == 0} {
+        error "the starting phase [dict get $names start] never rises"
+    }
+    if {[llength $ends] == 0} {
+        error "the ending phase [dict get $names end] never has a [dict get $names edge]"
+    }
+
+    set margin Inf
+    set order Inf
+    foreach change $changes {
+        foreach rise $starts {
+            if {$rise > $change} {
+                set margin [expr {min($margin, $rise - $change)}]
+                break
             }
         }
+        set last ""
+        foreach end $ends {
+            if {$end >= $change} {
+                break
+            }
+            set last $end
+        }
+        if {$last ne ""} {
+            set order [expr {min($order, $change - $last)}]
+        }
     }
-    if {$changes == 0} {
-        error "no window changed after [format %.3g $after] s"
+    if {$margin == Inf} {
+        error "the starting phase [dict get $names start] never rises after a window change of ring $ring"
     }
-    return [list $smallestAfter $smallestOrder]
+    if {$order == Inf} {
+        error "the ending phase [dict get $names end] has no [dict get $names edge] before a window change of ring $ring"
+    }
+    return [list $margin $order]
+}
+
+# Lowest peak of the antenna and resample gates, each pulse's maximum between its crossings of
+# the switch threshold. A gate with no whole pulse above the threshold counts with its highest
+# value after `after`, so a collapsed gate reads low instead of dropping out.
+proc lo::lowest_peak {data after} {
+    variable switchLevel
+    variable outputs
+    set names {}
+    foreach output $outputs {
+        for {set branch 0} {$branch < 4} {incr branch} {
+            lappend names lo_$output$branch
+        }
+    }
+    for {set branch 0} {$branch < 4} {incr branch} {
+        lappend names rs$branch
+    }
+
+    set time [waves::time $data]
+    set lowest Inf
+    foreach name $names {
+        set values [waves::column $data $name]
+        set pulses [lo::pulses $data $name $switchLevel $after]
+        if {[llength $pulses] == 0} {
+            set highest -Inf
+            foreach t $time value $values {
+                if {$t >= $after} {
+                    set highest [expr {max($highest, $value)}]
+                }
+            }
+            set lowest [expr {min($lowest, $highest)}]
+            continue
+        }
+        set index 0
+        foreach pulse $pulses {
+            lassign $pulse rise fall
+            set peak $switchLevel
+            while {[lindex $time $index] <= $rise} {
+                incr index
+            }
+            while {[lindex $time $index] < $fall} {
+                set peak [expr {max($peak, [lindex $values $index])}]
+                incr index
+            }
+            set lowest [expr {min($lowest, $peak)}]
+        }
+    }
+    return $lowest
+}
+
+# Mean rising and falling edge of each phase buffer after `after`, less its nominal place in the
+# cycle (rising at p quarters, falling half a cycle later). Returns a dict rise|fall -> list of
+# four offsets in seconds, each in [-period/2, period/2).
+proc lo::phase_offsets {data level after {origin 1e-9} {period 1e-9}} {
+    set result [dict create rise {} fall {}]
+    for {set phase 0} {$phase < 4} {incr phase} {
+        set nominal [dict create rise [expr {$phase * $period / 4}] fall [expr {($phase * 0.25 + 0.5) * $period}]]
+        set residues [dict create rise {} fall {}]
+        foreach crossing [lo::edges $data ph$phase $level $after] {
+            lassign $crossing time direction
+            dict lappend residues $direction [expr {$time - $origin - [dict get $nominal $direction]}]
+        }
+        foreach direction {rise fall} {
+            set list [dict get $residues $direction]
+            if {[llength $list] < 2} {
+                error "ph$phase has [llength $list] ${direction}s after [format %.3g $after] s, too few for a mean edge"
+            }
+            dict lappend result $direction [lo::circular_mean $list $period]
+        }
+    }
+    return $result
+}
+
+# Mean of times modulo period, in [-period/2, period/2). Every value is first brought within half
+# a period of the first one, so edges that straddle the cycle boundary average to the boundary.
+proc lo::circular_mean {values period} {
+    set reference [lindex $values 0]
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + $value - round(($value - $reference) / $period) * $period}]
+    }
+    return [lo::wrap [expr {$sum / [llength $values]}] $period]
+}
+
+proc lo::wrap {value period} {
+    return [expr {$value - floor($value / $period + 0.5) * $period}]
+}
+
+# Largest minus smallest of offsets taken modulo period
+proc lo::spread {offsets period} {
+    set reference [lindex $offsets 0]
+    set unwrapped {}
+    foreach offset $offsets {
+        lappend unwrapped [expr {$reference + [lo::wrap [expr {$offset - $reference}] $period]}]
+    }
+    return [expr {[tcl::mathfunc::max {*}$unwrapped] - [tcl::mathfunc::min {*}$unwrapped]}]
 }
 
 # Smallest separation between a resample pulse and an antenna pulse of the same branch, both

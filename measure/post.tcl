@@ -100,7 +100,10 @@ proc post::wake {folder} {
     set request 10e-9
     set frequency 20e6
     set end [lindex $time end]
-    set final [fit::amplitude [fit::tones $time $values $frequency [expr {$end - 100e-9}] $end 50e-12 0] $frequency]
+    if {$end - 100e-9 < $request} {
+        error [format "the run ends at %.1f ns, too early for a final window of 100 ns after the wake request" [expr {$end * 1e9}]]
+    }
+    set final [fit::final_amplitude $time $values $frequency $end 100e-9 0.1]
     post::audible $final "the final 20 MHz output"
     set envelope [fit::envelope $time $values $frequency 0 $end 1e-9]
     set settled [fit::settled $envelope $final 1.0]

@@ -157,3 +157,43 @@ test "a late dip moves the settling time" {
 test "a tone that never settles fails" {
     fails {fit::settled {{1 0.5} {2 1.0} {3 0.5}} 1.0 1.0} {never settles}
 }
+
+# 20 MHz tone up to 300 ns whose amplitude steps from first to second at 250 ns
+proc twoLevelTone {first second} {
+    set pi [expr {acos(-1)}]
+    set time {}
+    set values {}
+    for {set i 0} {$i <= 6000} {incr i} {
+        set t [expr {$i * 50e-12}]
+        set amplitude [expr {$t >= 250e-9 ? $second : $first}]
+        lappend time $t
+        lappend values [expr {0.9 + $amplitude * sin(2 * $pi * 20e6 * $t + 0.3)}]
+    }
+    return [list $time $values]
+}
+
+test "final amplitude of a settled tone" {
+    lassign [twoLevelTone 0.02 0.02] time values
+    near [fit::final_amplitude $time $values 20e6 300e-9 100e-9 0.1] 0.02 1e-6
+}
+
+test "final window halves 0.08 dB apart pass with their mean" {
+    set higher [expr {0.02 * 10 ** (0.08 / 20)}]
+    lassign [twoLevelTone 0.02 $higher] time values
+    near [fit::final_amplitude $time $values 20e6 300e-9 100e-9 0.1] [expr {(0.02 + $higher) / 2}] 1e-6
+}
+
+test "a tone still rising 0.12 dB in the final window is refused" {
+    lassign [twoLevelTone 0.02 [expr {0.02 * 10 ** (0.12 / 20)}]] time values
+    fails {fit::final_amplitude $time $values 20e6 300e-9 100e-9 0.1} {not settled.*\+0\.120 dB}
+}
+
+test "a tone falling 0.12 dB in the final window is refused" {
+    lassign [twoLevelTone [expr {0.02 * 10 ** (0.12 / 20)}] 0.02] time values
+    fails {fit::final_amplitude $time $values 20e6 300e-9 100e-9 0.1} {not settled.*-0\.120 dB}
+}
+
+test "a final window before the data fails" {
+    lassign [twoLevelTone 0.02 0.02] time values
+    fails {fit::final_amplitude $time $values 20e6 50e-9 100e-9 0.1} {outside the data}
+}

@@ -68,3 +68,47 @@ test "a dead slice gives no timing figure" {
     writeOutput [file join $folder alone_b.txt] {{10e6 2e-6 0.4} {40e6 2e-6 -2.0}}
     fails {runPost timing $folder} {under the 1 mV floor}
 }
+
+# Wake output up to 300 ns: a 20 MHz tone whose amplitude follows envelope, a function of time
+proc writeWake {path envelope {stop 300e-9}} {
+    set pi [expr {acos(-1)}]
+    set handle [open $path w]
+    puts $handle "time v(out_p) v(out_n)"
+    for {set i 0} {$i * 25e-12 <= $stop + 1e-15} {incr i} {
+        set t [expr {$i * 25e-12}]
+        set y [expr {[apply $envelope $t] * sin(2 * $pi * 20e6 * $t)}]
+        puts $handle [format "%.6e %.9f %.9f" $t [expr {0.9 + $y / 2}] [expr {0.9 - $y / 2}]]
+    }
+    close $handle
+}
+
+test "wake of a tone switched on at 100 ns" {
+    writeWake [file join $folder wake_out.txt] {t {expr {$t >= 100e-9 ? 0.02 : 0.0}}}
+    set text [runPost wake $folder]
+    near [figure $text final_mv] 20 0.01
+    set wake [figure $text wake_ns]
+    expr {$wake > 130 && $wake <= 140}
+}
+
+test "a tone still rising at the end gives no wake figure" {
+    writeWake [file join $folder wake_out.txt] {t {expr {$t < 10e-9 ? 0.0 : 0.02 * (1 - exp(-($t - 10e-9) / 60e-9))}}}
+    fails {runPost wake $folder} {not settled}
+}
+
+test "a tone settled well before the end passes" {
+    writeWake [file join $folder wake_out.txt] {t {expr {$t < 10e-9 ? 0.0 : 0.02 * (1 - exp(-($t - 10e-9) / 20e-9))}}}
+    set text [runPost wake $folder]
+    near [figure $text final_mv] 20 0.02
+    # The sliding one-period fit reaches 1 dB of final near 87 ns
+    near [figure $text wake_ns] 77 3
+}
+
+test "a wake run too short for its final window fails" {
+    writeWake [file join $folder wake_out.txt] {t {expr {0.02}}} 100e-9
+    fails {runPost wake $folder} {too early}
+}
+
+test "wake fails on a missing run" {
+    file delete [file join $folder wake_out.txt]
+    fails {runPost wake $folder} {wake_out.txt does not exist}
+}

@@ -1,0 +1,375 @@
+# Writes the README's results table from what `signoff run` left in its build folder.
+# usage: tclsh scripts/results_summary.tcl ?-config FILE? ?-build DIR? ?-pending FILE? ?-readme FILE? ?-commit HASH? ?-root DIR?
+
+package require json
+package require csv
+
+namespace eval summary {
+    variable begin "<!-- results: begin -->"
+    variable end "<!-- results: end -->"
+}
+
+proc summary::slurp {path what} {
+    if {![file exists $path]} {
+        error "$what $path does not exist"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# TOML subset of the sign-off configurations
+
+proc summary::toml_value {text where} {
+    set text [string trim $text]
+    if {[regexp {^"((?:[^"\\]|\\.)*)"\s*(#.*)?$} $text -> body]} {
+        return [subst -nocommands -novariables $body]
+    }
+    if {[regexp {^'([^']*)'\s*(#.*)?$} $text -> body]} {
+        return $body
+    }
+    regsub {\s+#[^"']*$} $text "" text
+    if {[string is double -strict $text] || $text in {true false}} {
+        return $text
+    }
+    if {[regexp {^[\[\{].*[\]\}]$} $text]} {
+        return $text
+    }
+    error "$where: cannot read the value '$text'"
+}
+
+# Spec rows of a configuration and its includes, in the order signoff lists them. Returns a dict:
+# name (the configuration's) and rows (list of dicts with name, figure, about, stretch).
+proc summary::config {path root} {
+    set name [file rootname [file tail $path]]
+    set rows {}
+    set includes {}
+    set table ""
+    set row {}
+    set number 0
+    foreach line [split [summary::slurp [file join $root $path] configuration] \n] {
+        incr number
+        set where "$path line $number"
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {[regexp {^\[\[\s*([A-Za-z_.]+)\s*\]\]\s*(#.*)?$} $line -> header]} {
+            if {$table eq "spec"} {
+                lappend rows $row
+            }
+            set table $header
+            set row [dict create name "" figure "" about "" stretch false]
+            continue
+        }
+        if {[regexp {^\[\s*([A-Za-z_.]+)\s*\]\s*(#.*)?$} $line -> header]} {
+            if {$table eq "spec"} {
+                lappend rows $row
+            }
+            set table $header
+            continue
+        }
+        if {![regexp {^([A-Za-z0-9_-]+)\s*=\s*(.+)$} $line -> key value]} {
+            error "$where: cannot read '$line'"
+        }
+        set value [summary::toml_value $value $where]
+        if {$table eq ""} {
+            switch -- $key {
+                include { lappend includes $value }
+                name { set name $value }
+            }
+        } elseif {$table eq "spec" && $key in {name figure about stretch}} {
+            dict set row $key $value
+        }
+    }
+    if {$table eq "spec"} {
+        lappend rows $row
+    }
+
+    set all {}
+    foreach include $includes {
+        lappend all {*}[dict get [summary::config $include $root] rows]
+    }
+    foreach row $rows {
+        if {[dict get $row name] eq ""} {
+            error "$path: a spec row has no name"
+        }
+        lappend all $row
+    }
+    return [dict create name $name rows $all]
+}
+
+# Open items: key -> reason
+proc summary::pending {path} {
+    set result [dict create]
+    set number 0
+    foreach line [split [summary::slurp $path "pending list"] \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {![regexp {^(\S+)\s+(\S.*)$} $line -> key reason]} {
+            error "$path line $number: a key with no reason"
+        }
+        dict set result $key $reason
+    }
+    return $result
+}
+
+# Reason of the first pending key that covers NAME:spec:ROW, or ""
+proc summary::pending_reason {pending name row} {
+    dict for {key reason} $pending {
+        set parts [split $key :]
+        if {[llength $parts] < 2} {
+            continue
+        }
+        lassign $parts keyName check item
+        if {$check ne "spec" || ![string match $keyName $name]} {
+            continue
+        }
+        if {[llength $parts] == 2 || [string match $item $row]} {
+            return $reason
+        }
+    }
+    return ""
+}
+
+# Lines of signoff's spec/table.md as dicts keyed by its column titles
+proc summary::table {path} {
+    set lines [split [string trim [summary::slurp $path "table"]] \n]
+    set titles [summary::cells [lindex $lines 0]]
+    foreach title {Row Limit Worst Unit Where Status} {
+        if {$title ni $titles} {
+            error "$path has no column $title"
+        }
+    }
+    if {![regexp {^\|(\s*:?-+:?\s*\|)+$} [lindex $lines 1]]} {
+        error "$path line 2 is not a table rule"
+    }
+    set result {}
+    set number 2
+    foreach line [lrange $lines 2 end] {
+        incr number
+        set cells [summary::cells $line]
+        if {[llength $cells] != [llength $titles]} {
+            error "$path line $number has [llength $cells] cells, the header names [llength $titles]"
+        }
+        set entry [dict create]
+        foreach title $titles cell $cells {
+            dict set entry $title $cell
+        }
+        lappend result $entry
+    }
+    return $result
+}
+
+proc summary::cells {line} {
+    if {![regexp {^\|(.*)\|$} [string trim $line] -> inner]} {
+        error "'$line' is not a table line"
+    }
+    set cells {}
+    foreach cell [split [string map {\\| \x00} $inner] |] {
+        lappend cells [string map {\x00 |} [string trim $cell]]
+    }
+    return $cells
+}
+
+# Every value of spec/values.csv as row -> list of {where value}
+proc summary::values {path} {
+    set lines [split [string trim [summary::slurp $path "value list"]] \n]
+    set titles [csv::split [lindex $lines 0]]
+    foreach title {row where value} {
+        if {$title ni $titles} {
+            error "$path has no column $title"
+        }
+    }
+    set result [dict create]
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        if {[catch {csv::split $line} fields] || [llength $fields] != [llength $titles]} {
+            error "$path line $number does not hold [llength $titles] fields: '$line'"
+        }
+        set record [dict create]
+        foreach title $titles field $fields {
+            dict set record $title $field
+        }
+        if {![string is double -strict [dict get $record value]] || [string match -nocase *nan* [dict get $record value]]} {
+            error "$path line $number holds the value '[dict get $record value]', which is no number"
+        }
+        dict lappend result [dict get $record row] [list [dict get $record where] [dict get $record value]]
+    }
+    return $result
+}
+
+proc summary::escape {text} {
+    return [string map {| \\|} $text]
+}
+
+# The results table and its lines above, as markdown
+proc summary::render {options} {
+    set root [dict get $options root]
+    set configPath [dict get $options config]
+    set build [dict get $options build]
+    set config [summary::config $configPath $root]
+    set name [dict get $config name]
+    set rows [dict get $config rows]
+    set pending [summary::pending [file join $root [dict get $options pending]]]
+
+    set report [json::json2dict [summary::slurp [file join $root $build report.json] report]]
+    foreach key {name verdict checks} {
+        if {![dict exists $report $key]} {
+            error "$build/report.json has no $key"
+        }
+    }
+    if {[dict get $report name] ne $name} {
+        error "$build/report.json is the run of [dict get $report name], not of $name"
+    }
+    set notRun [expr {[dict exists $report not_run] ? [dict get $report not_run] : {}}]
+    set specRan [expr {[dict exists $report checks spec] && "spec" ni $notRun}]
+
+    # Items of the spec check
+    set items [dict create]
+    if {$specRan} {
+        foreach item [dict get $report checks spec items] {
+            dict set items [dict get $item name] [dict get $item status]
+        }
+        set table [summary::table [file join $root $build spec table.md]]
+        set values [summary::values [file join $root $build spec values.csv]]
+        if {[llength $table] != [llength $rows]} {
+            error "$build/spec/table.md lists [llength $table] rows, $configPath holds [llength $rows]"
+        }
+        foreach row [dict keys $values] {
+            if {$row ni [lmap entry $rows {dict get $entry name}]} {
+                error "$build/spec/values.csv names the row $row, which $configPath does not hold"
+            }
+        }
+    }
+
+    set lines {}
+    set checks {}
+    dict for {check body} [dict get $report checks] {
+        lappend checks "$check [dict get $body status]"
+    }
+    set parts {}
+    if {[llength $checks]} {
+        lappend parts [join $checks {, }]
+    }
+    if {[llength $notRun]} {
+        lappend parts "not run: [join $notRun {, }]"
+    }
+    set verdict "SIGNOFF [dict get $report verdict] $name"
+    if {[llength $parts]} {
+        append verdict " ([join $parts {; }])"
+    }
+    lappend lines "<!-- Generated by `make summary` from $build; edit scripts/results_summary.tcl, not this table. -->"
+    lappend lines ""
+    lappend lines "Commit [dict get $options commit], run verdict: $verdict"
+    lappend lines ""
+    lappend lines "| Row | Figure | Limit | Worst | Where | Unit | Status |"
+    lappend lines "|---|---|---|---|---|---|---|"
+
+    set index 0
+    foreach row $rows {
+        set rowName [dict get $row name]
+        set limit ""
+        set worst ""
+        set where ""
+        set unit ""
+        set reason [summary::pending_reason $pending $name $rowName]
+        if {!$specRan} {
+            set status "not run"
+        } else {
+            set entry [lindex $table $index]
+            set expected [expr {[dict get $row about] ne "" ? [dict get $row about] : $rowName}]
+            if {[dict get $entry Row] ne $expected} {
+                error "$build/spec/table.md line [expr {$index + 3}] is '[dict get $entry Row]', expected the row $rowName ('$expected')"
+            }
+            set limit [dict get $entry Limit]
+            set worst [dict get $entry Worst]
+            set where [dict get $entry Where]
+            set unit [dict get $entry Unit]
+            if {$worst ne ""} {
+                if {![dict exists $values $rowName]} {
+                    error "$build/spec/table.md gives $rowName a worst value, but values.csv holds none"
+                }
+                if {$where ni [lmap pair [dict get $values $rowName] {lindex $pair 0}]} {
+                    error "$build/spec/table.md puts the worst of $rowName at '$where', where values.csv holds none"
+                }
+            }
+            set word [lindex [split [dict get $entry Status]] 0]
+            if {[dict exists $items $rowName]} {
+                set itemStatus [dict get $items $rowName]
+                if {$itemStatus eq "pass"} {
+                    if {$word ne "met"} {
+                        error "$build/report.json passes $rowName, but table.md calls it '[dict get $entry Status]'"
+                    }
+                    set status met
+                } elseif {$reason ne ""} {
+                    set status "pending: $reason"
+                } elseif {$worst eq ""} {
+                    set status "not run"
+                } else {
+                    set status missed
+                }
+            } elseif {[dict get $row stretch] eq "true"} {
+                set status [expr {$worst eq "" ? "not run (stretch)" : "$word (stretch)"}]
+            } else {
+                error "$build/report.json judges no item $rowName"
+            }
+        }
+        lappend lines "| [join [lmap cell [list $rowName [dict get $row figure] $limit $worst $where $unit $status] {summary::escape $cell}] { | }] |"
+        incr index
+    }
+    return [join $lines \n]
+}
+
+# Replace the part of the README between the marker lines
+proc summary::splice {readme text} {
+    variable begin
+    variable end
+    set content [summary::slurp $readme README]
+    set first [string first $begin $content]
+    set last [string first $end $content]
+    if {$first < 0 || $last < 0 || $last < $first} {
+        error "$readme has no line '$begin' followed by a line '$end'"
+    }
+    if {[string first $begin $content [expr {$first + 1}]] >= 0} {
+        error "$readme holds '$begin' twice"
+    }
+    set head [string range $content 0 [expr {$first + [string length $begin] - 1}]]
+    set tail [string range $content $last end]
+    set handle [open $readme w]
+    puts -nonewline $handle "$head\n$text\n$tail"
+    close $handle
+}
+
+proc summary::main {arguments} {
+    set options [dict create \
+        config signoff/delay_sampler.toml build build/signoff/delay_sampler \
+        pending signoff/pending readme README.md commit "" root [pwd]]
+    if {[llength $arguments] % 2} {
+        error "options come in pairs: -config FILE -build DIR -pending FILE -readme FILE -commit HASH -root DIR"
+    }
+    foreach {key value} $arguments {
+        set key [string trimleft $key -]
+        if {![dict exists $options $key]} {
+            error "unknown option -$key"
+        }
+        dict set options $key $value
+    }
+    if {[dict get $options commit] eq ""} {
+        dict set options commit [exec git -C [dict get $options root] rev-parse --short HEAD]
+    }
+    set text [summary::render $options]
+    summary::splice [file join [dict get $options root] [dict get $options readme]] $text
+}
+
+if {[info script] eq $::argv0} {
+    if {[catch {summary::main $argv} message]} {
+        puts stderr "results_summary: $message"
+        exit 1
+    }
+}

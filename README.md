@@ -16,85 +16,77 @@ Frequency-Scaling True-Time-Delays up to Three Carrier Cycles* (IEEE Solid-State
                                    ├─ resampler ──► C_R ──► follower ──► C_S ─┐
  rfb_p/n ──► mixers B ──► C_H (B) ─┘  (P3, cycle k+3)                         │
                                                                    summing node ├─► OTA, C_F ──► out_p/n
- clk_i, clk_q ──► lo_gen: quarter pulses, Johnson counter, windows,           │
-                  code decode, 16 antenna and 4 resample drivers      CMFB ◄──┘
+ clk_i, clk_q ──► lo_gen: phase rotators, window rings, 16 antenna    │
+                  and 4 resample pulse gates and drivers              CMFB ◄──┘
  bias_gen: constant-gm reference, mirrors, output common-mode reference
 ```
 
 ## Results
 
-Every figure below comes from schematic netlists (no layout is drawn yet), from one whole
-`signoff run signoff/delay_sampler.toml` made by `.ci/run` in a fresh clone on 2026-12-19, with
-the corners of the locked limits. The slice works at tt and ff_hot. At ss_cold the LO
-generator's quarter pulses collapse, so no switch is driven and every slice row gives no figure
-there (doc/design_notes.md has the cause); signoff/pending lists each open row.
+Every figure comes from schematic netlists (no layout is drawn yet) in one whole
+`signoff run signoff/delay_sampler.toml`, with the corners of the locked limits. The table is
+written by `make summary` from the spec/values.csv, table.md and report.json that the run
+leaves, and is never typed in. A row that is not met stands in signoff/pending with its reason;
+doc/design_notes.md records the attempts.
 
-| Row | Limit | tt | ff_hot | ss_cold |
+<!-- results: begin -->
+<!-- results: end -->
+
+Blank cells are corners that a row does not name. The noise figure is a stretch row, estimated
+from .noise through the static path of one branch.
+
+### Corners
+
+| Corner | Process | Supply | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
-| function_typical, steer.gain_db | at least 5.0 dB | 5.96 | | |
-| function_corners, steer.gain_db | at least 5.0 dB | 5.96 | 6.01 | no tone |
-| combining_gain, combine.gain_db | at least 5.0 dB | 6.01 | 6.02 | no tone |
-| moving_sum_output, steer.amp_a_mv | at least 5 mV | 17.8 | 14.7 | no tone |
-| timing_error, timing.error_ps, worst of codes 0, 1, 2, 3, 12 | at most 20 ps | 2.7 | 0.8 | no tone |
-| whole_cycle_delay, timing.group_error_ps, worst of the same | at most 250 ps | 22.2 | 1.5 | no tone |
-| alias_rejection, alias.rejection_db | at least 26 dB | 27.5 | 32.3 | no tone |
-| bandwidth, bw.bw_mhz | at least 50 MHz | beyond 90 | beyond 90 | no tone |
-| wake_up, wake.wake_ns (bench sources, no sequencer) | at most 200 ns | 182 | 130 | no tone |
-| active_power, power.power_mw | at most 13 mW | 11.27 | | |
-| power_down_current, pd.idd_ua | at most 2 uA | | 14.2 | |
-| amp_stability, stability.pm_deg | at least 60 deg | 91.5 | 92.7 | 91.4 |
-| cmfb_stability, stability.cm_pm_deg | at least 45 deg | 89.5 | 92.8 | 83.1 |
-| bias_startup, startup.iref_ua | at least 5 uA | 20.5 | 29.2 | 13.6 |
-| amp_bandwidth, amp.bw_mhz | at least 200 MHz | 250 | 266 | 206 |
-| amp_highpass, amp.hp_khz | at most 1000 kHz | 573 | 705 | 475 |
-| sampler_memory, sampler.memory | at most 0.06 | 0.051 | 0.052 | 0.051 |
-| sampler_mixer_tau, sampler.mixer_tau_ps | at most 150 ps | 105 | 91 | 136 |
-| sampler_resample_ron, sampler.ron_rs_ohm | at most 55 ohm | 35.3 | 32.9 | 48.6 |
-| lo_window_margin, lo.margin_ps | at least 100 ps | 130 | 246 | no pulses |
-| lo_resample_guard, lo.guard_ps | at least 20 ps | 31.5 | 28.1 | no pulses |
-| noise_figure (stretch, estimate), noise.nf_db | at most 20 dB | 32.3 | 33.6 | 31.3 |
+| tt | typical | 1.80 V | 27 C | typical |
+| ss_cold | slow | 1.62 V | -40 C | high |
+| ff_hot | fast | 1.98 V | 85 C | low |
 
-The mismatch rows (timing, whole-cycle delay and alias, five fixed-seed samples at ss_cold) give
-no figure, as ss_cold does. Blank cells are corners that the row does not name. The model and the
-sequencer rows are not built yet.
+The mismatch rows run five fixed-seed samples at ss_cold; the LO generator's own mismatch rows
+run five at tt and five at ss_cold. `make crossed` runs each block's shortest bench at the
+crossed corners (slow and cold with low passives, fast and hot at 1.62 V with high passives, sf
+and fs, typical at 1.62 V and 85 C, typical at 1.98 V and -40 C) and writes
+doc/crossed_corners.md, failures included.
 
 ### Simulation time
 
-Wall time of each run in that `signoff run`, eight single-threaded ngspice runs side by side on
-8 cores; a whole-slice transient of 120 ns takes 4 to 5 minutes there, over the plan's budget of
-2 CPU minutes. The whole run took 64 minutes.
+Wall time of the design runs made with `signoff sim`, one bench at one corner, with four to six
+other single-threaded runs side by side on 8 cores, so each is longer than the same run alone.
 
-| Bench | transients | tt | ss_cold |
+| Bench | Transients | tt | ss_cold |
 |---|---|---|---|
-| combine, steer | 3 x 120 ns | 920 s, 859 s | 724 s, 722 s |
-| timing (each code) | 2 x 120 ns | 571 to 638 s | 495 to 545 s |
-| alias, bw | 1 x 120 ns | 295 s, 278 s | 248 s, 229 s |
-| wake | 1 x 260 ns | 539 s | 440 s |
-| power | 1 x 60 ns | 164 s | |
-| lo | 1 x 30 ns | 120 s | 112 s |
-| amp, sampler, stability, startup, noise | block runs | under 20 s | under 20 s |
+| steer | 3 x 120 ns | 16.1 min | 16 min |
+| lo | 3 x 30 ns | about 7 min | about 7 min |
+| power | 1 x 60 ns | about 3 min | |
+| amp, stability, startup, sampler | block runs | under 1 min | under 1 min |
 
 ## Tools
 
-The project needs ngspice 45, the sky130A PDK under PDK_ROOT, tclsh 8.6 and `signoff`, the
-project's sign-off command. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off;
-SIGNOFF OPEN means that every miss is on the list in signoff/pending.
+The project needs ngspice 45, the sky130A PDK under PDK_ROOT, tclsh 8.6 with tcllib, and
+`signoff`, the project's sign-off command. Only a `signoff run` whose last line reads SIGNOFF
+PASS is signed off. SIGNOFF OPEN means that every miss is on the list in signoff/pending.
 
 ```
-make          # checks the tools and runs the whole slice at the typical corner (bench steer)
-make test     # measurement tests (tests/run.tcl), then signoff run on every configuration in signoff/
-make bench BENCH=timing CORNER=ss_cold   # one bench at one corner
+make bench BENCH=amp CORNER=tt   # one bench at one corner, here the summing amplifier (about 15 s)
+make unit                        # the measurement tests (tests/run.tcl, about 70 s)
+make                             # the whole slice at the typical corner (bench steer)
+make test                        # make unit, then signoff run on every configuration in signoff/
+make summary                     # the README's results table from the last signoff run
+make crossed                     # block benches at the crossed corners, into doc/crossed_corners.md
 ```
 
-The LO generator's netlist is generated: edit scripts/gen_lo_gen.py and run
-`python3 scripts/gen_lo_gen.py` from the project root.
+The first example prints the amplifier's figures (gain_db, bw_mhz, hp_khz, power_mw,
+idd_off_ua) and one line per row, such as "row amp_bandwidth, met on the schematic". `make`
+takes about 16 minutes and prints steer.gain_db and the three fitted amplitudes. `make test` takes
+about 70 minutes on 8 cores and ends with the verdict line.
 
 ## Blocks
 
 | Cell | File | Contents |
 |---|---|---|
 | sampler_array | circuits/sampler_array.sp | 2 x 4 commutating NMOS mixers onto 16 hold capacitors C_H (1 pF), 16 resampler switches, 8 resampling capacitors C_R (62.5 fF) to vss |
-| lo_gen | circuits/lo_gen.sp | clock input gates with enable, quarter pulses P0 to P3, Johnson counter behind a reset synchroniser, window latches, code capture and clamp, 16 antenna and 4 resample drivers, CMFB phases, reset controls |
+| lo_gen | circuits/lo_gen.sp | clock input gates with enable, four phase buffers with early and late taps, a two-stage AOI22 phase rotator per antenna, code capture and clamp, release synchroniser, two-bit Johnson window rings, 16 antenna and 4 resample pulse gates with drivers, CMFB phases, amplifier reset, hvt power header and power-down clamps |
 | sum_amp | circuits/sum_amp.sp | eight PMOS source followers onto summing capacitors C_S, fully differential folded-cascode OTA with C_F and DC feedback, switched-capacitor CMFB with preset, output clamp, power-down |
 | bias_gen | circuits/bias_gen.sp | constant-gm reference with start-up and enable, mirrors, output common-mode reference |
 | delay_slice | circuits/delay_slice.sp | top cell that only wires the four blocks |
@@ -121,6 +113,19 @@ antennas' 1 pF hold capacitors with the branch's 62.5 fF C_R, so C_R holds the a
 antennas. A PMOS source follower reads each C_R and drives a summing capacitor that stays on the
 amplifier's summing node, so the output is the moving sum of the last four branch samples. That
 moving sum places nulls at fc/4, fc/2 and 3fc/4, which cancels the aliases of the skipped pulses.
+
+### LO generator
+
+The four clock phases (I, Q, /I, /Q) are buffered at full width. Each antenna turns them with a
+two-stage AOI22 rotator set by code bits 1 and 0, so its starting phase S (phase q), ending phase
+E (phase q - 1) and their complements reach the pulse gates through the same two stages for
+every code. A positive pulse is S and E and the window of its branch, a negative pulse the
+complements and the window, each formed only in its last gate. A two-bit Johnson ring per
+antenna steps on E and holds the window of the negative pulses; a second register takes the
+ring's next state when E falls and holds the window of the positive pulses, so every window
+changes three quarters of a cycle before the pulse it gates. The resample pulse is /Q from the
+late taps and /I from the early taps, through a copy of the rotator path with its select tied,
+so it sits in the third quarter narrowed by one stage at each end.
 
 Codes are captured while cnt_rst_n is low. While cnt_rst_n is low and clk_en is high, every mixer
 and resampler switch is closed, C_F is shorted and the CMFB capacitors are preset, so the slice

@@ -90,6 +90,153 @@ slots at ss_cold: the window latches no longer track the pulse path there either
 design must take the windows and the resample edges from the quarter-pulse timing itself, not
 from delay chains and clock-edge latches whose delay scales differently.
 
+## sum_amp and bias_gen, second cut
+
+The OTA carries 540 uA in each input device, 750 uA in each PMOS top and 210 uA in each cascode
+branch at tt. The output common mode is held by an always-on servo (a degenerated pair comparing
+it with vcm and integrating onto the sink gates) beside the C1 coupling and the switched
+capacitors, which in reset sample the output common mode and the sink gate voltage and take their
+references from those held values afterwards. A 1.9 kohm res_high_po and 0.1 pF to vss behind the
+OTA's own outputs give the baseband pole near 140 MHz at tt. The failures met on the way follow.
+
+**The current split did not add up.** The first cut had a 55-unit tail (1100 uA), 48-unit tops and
+7-unit sinks, so the tops would have had to give 690 uA for the sinks' 140 uA. The .op showed the
+tops at 688 uA with 0.34 V across them (0.24 V needed), and the sinks at 105 uA with their gate 27
+mV under `ibias`. Two things hide behind this. The kit bins its models on the finger width, and a 40
+um single stripe gives 11 % more current than ten fingers of 4 um, so the 220 um tail ran 3 % above
+55 times its 4 um unit diode despite its lower drain voltage. PMOS tops with 0.38 V across them also
+give 16 % less than the diode at 0.69 V. Every mirror device is now drawn in fingers of its unit,
+and we sized the tops for the current they really give (48 units, 750 uA), which leaves 210 uA in
+the cascode branch at tt.
+
+**The output CM needed 100 ns to settle after release.** In reset the outputs were tied to `vcm` and
+the sink gates to `ibias`. The OTA's CM current at that gate voltage had to flow through the preset
+switches into the `vcm` divider, whose source resistance is 50 kohm. At tt it pulled `vcm` from 0.99
+to 0.79 V, so C1 and C2 were preset 200 mV off their steady state, and the switched capacitors then
+needed about 100 ns to walk the CM back. No preset to `vcm` can work, because even a few uA of
+imbalance moves a 50 kohm node by 100 mV.
+
+**A replica bias did not find the sink gate either.** We first tried a 1/10 replica half circuit to
+generate the sink gate voltage for the preset. It missed by 8 to 16 mV over corners because its
+narrow devices fell into other model bins, and our estimate of its mismatch (a 6 um input device
+against a 20 uA difference current) was about 25 mV, since the cascode current is the small
+difference of two large ones. That error came back after release multiplied by the ratio of sink
+gate capacitance to C1 (about 3). The servo replaced it, since it finds the sink gate voltage in the
+circuit itself.
+
+**C2 presets shorted the outputs.** Separate preset switches on the C2 plates, together with a
+running `cm_ph2`, connected both outputs to `vcm` through two switches. They were removed. In the
+slice `cm_ph1` stands high through reset and sets C2 anyway.
+
+**The servo disturbed `vcm` when it switched off.** A servo that was only biased in reset released
+its gate charge onto `vcm` at release, and the C2 switches carried the 11 to 19 mV bump into the
+output CM for 30 ns. It now stays biased.
+
+**Switch charge on the held nodes.** With 1 um switches, a 100 fF hold and an 18 fF C2, the release
+step on `cm_ref` (11 mV) and the switches' charge on C2 moved the CM by 10 to 20 mV after release.
+Minimum switches, a 200 fF hold and a 32 fF C2 bring this to 1 to 4 mV.
+
+**The servo's offset came back as a drift.** With C2 referenced to `vcm`, the servo's offset (up to
+38 mV in mismatch samples, from the two separate tails through its low transconductance) became a 20
+ns drift after release. Sampling the actual output CM onto `cm_held` in reset makes C2 agree with
+whatever the servo set.
+
+**Reset ending before the bias settles.** The wake sequence gives the bias 40 ns before release. The
+first cut's bias took 65 ns at tt and 114 ns at ss_cold to bring `ibias` within 2 %, limited by a 1
+uA start-up pull-up and by 20 uA charging about 1 pF on `ibias` and 2 pF on `vbp`. In an
+intermediate version the servo was switched off after reset and C2 alone held the CM. The whole
+slice's wake bench then read 122 ns at tt, but its output CM sat at 1.62 V for the entire burst and
+the tone was compressed to half, because the references had been sampled while the amplifier was
+still coming up. That figure measured settling onto a wrong state. Keeping the servo on after reset
+removes this failure, and the stronger start-up and the doubled copy bring the bias to 33 ns at tt
+and 56 ns at ss_cold.
+
+**The closed-loop bandwidth at ss_cold fell to 198 MHz with the output pole.** Behind the series
+resistor, the OTA sees a resistive load above about 100 MHz, which lowers its loop gain there. A 0.2
+pF internal capacitor with 1.6 kohm gave 198 MHz at ss_cold. A 0.1 pF capacitor with 1.9 kohm keeps
+the pole at 140 MHz at tt (125 MHz at ss_cold, 160 MHz at ff_hot) and gives 230 MHz.
+
+**Rings in the start-up bench's reference current.** The current through `viref` alternates between
+23 and 58 uA from one 1 ns step to the next (trapezoidal ringing); only its average is right. The
+new `start_ns` is read on the `ibias` node instead.
+
+## Open points
+
+- With the servo on after reset, the output CM is held at `vcm` by the servo and C1, and C2 no
+  longer sets any DC level. C2 and its phases now add only the 250 MHz ripple (up to 3.1 mV peak to
+  peak at the ports at ff_hot). We kept them because the plan and the LO generator expect the
+  switched-capacitor CMFB. Removing them is a decision for the plan.
+- The CM loop in reset (servo plus C1 with `cm_ref` attached) is covered by transients only, not by
+  a Tian run.
+- `start_ns` at ss_cold (56 ns) still exceeds the 40 ns the wake sequence gives the bias, and the
+  servo needs about 40 ns more to slew the sink gates up from power-down. The servo recovers a late
+  release, but it costs wake-up time (see the wake bench above). Either the sequencer's bias time
+  grows to about 100 ns, or the sink gates need a faster start (for example a preset to `ibias`
+  while the bias ramps), which we did not get to.
+- The wake bench was run at tt only (the slice gives no figure at ss_cold while the LO generator
+  fails there).
+- The output CM offset under mismatch (19 to 32 mV below `vcm` in five samples) is all of one sign.
+  We did not find out why.
+
+## lo_gen, rebuilt from the clock phases
+
+The generator was rewritten by hand on the plan's three rules. Each antenna turns the four
+buffered clock phases with a two-stage AOI22 rotator set by its code bits 1 and 0, so its
+starting phase S, ending phase E and their complements are full-width phases that reach the
+pulse gates through the same two stages for every code. A two-bit Johnson ring per antenna,
+clocked by a copy of that antenna's E, gives the cycle window. Notes from the rebuild follow, in
+the order they were met. Figures are from the lo bench on schematic netlists.
+
+**First cut under mismatch.** In the lo bench with five mismatch samples at tt, sample 1 of the
+first cut read "rs0 never pulses above 0.8 V". Its resample pulse was narrowed by a minimum
+inverter's delay and was a 1.56 V runt even at nominal, so a small mismatch removed it. The rebuilt
+resample pulse is the overlap of two full-width phases.
+
+**The hvt header failed to load.** One 1200 um hvt PMOS lies outside the kit's model bins, so
+ngspice stopped with "could not find a valid modelname". The header is three 400 um devices.
+
+**Windows changed on top of the next pulse.** With one ring per antenna stepping on E, a window
+has only the quarter between E rising (the end of the last negative pulse) and S rising (the
+start of the next positive pulse) to change in. The ring flop needed 240 to 300 ps at tt, so the
+window changed 2.5 ps before the next starting phase; faster two-slave flops, lighter window loads
+and ring clocks taken one stage earlier each helped at tt but left 0 to 30 ps at ss_cold, and the
+early clocks overloaded the rotators' first stage there (outputs high for only 0.3 ns of each
+cycle). The fix was structural: the ring now holds the window of the negative pulses only, and a
+second register takes the ring's next state when E falls, right after the last positive pulse,
+and holds the window of the positive pulses. Every window then changes three quarters of a cycle
+before the pulse it gates (margin 410 to 610 ps at the three corners).
+
+**Pulses twice a quarter wide.** 1 um pull-ups in the pulse gates delayed each pulse's end by
+about 90 ps, and the taper behind them added the rest, so the switch pulses read 400 to 540 ps
+wide. The pulse gates' pull-ups and the drivers' pull-downs were sized up.
+
+**Resample guard.** The resample start runs through the opposite edges of every stage from the
+end of a code-12 negative pulse, so the one-stage tap offset of the plan was eaten by the
+difference: guards of -80 to -150 ps at tt. Weakening the resample's starting phase moved the
+start but killed the pulse at ss_cold, and taking every ending phase from the early taps (so that
+every pulse ends one stage early) gave 20 to 45 ps guards at tt and ff_hot but pulses of 130 to 150
+ps that no longer reached 90 % of vdd at ss_cold. The resample now starts two inverters behind
+/Q and ends on /I from the phase buffers, through a copy of the rotator that is lighter than the
+antenna rotators, which moves its end early against the next antenna pulse.
+
+**Release chain.** The plan hands the release from I to /Q to /I to Q. Working the edges through
+showed that a ring whose clock is I or /Q (q = 1 or 0) can take the release from the I flop and a
+ring on Q or /I (q = 2 or 3) from the /Q flop with at least half a cycle of set-up and hold, and
+that the preset is then branch -m for every q. So the chain has two synchronising flops on I and
+one hand-off flop on /Q, and the preset needs no logic on q. The three flops run from the early
+taps, with a dummy flop load on the Q pair, so the phase buffers carry no flop clocks.
+
+**Release on a clock edge.** The benches released cnt_rst_n at 3.0 ns, on clk_i's rising edge.
+They now release it at 3.45 ns, so that the synchroniser samples a settled level at every corner.
+
+**Pins into the gated domain.** A pass gate fed from a code pin would forward-bias its p+ to
+n-well junction when vddl is off and power the gated domain from the pin. Every pin enters the
+gated domain through a gate input only.
+
+**Power.** With rotators sized for sharp edges at ss_cold the generator drew 10.7 mW at tt, which
+with the amplifier's 3.6 mW is over the specification's 13 mW. The pulse gates were made small
+(2/3 um inputs) and the rotators sized to them.
+
 ## Measurement
 
 **A dead slice read as a perfect one.** With no LO pulses at ss_cold, both paths of the timing
