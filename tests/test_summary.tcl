@@ -6,7 +6,7 @@ proc summaryRun {{replace {}}} {
     global root summaryCase summaryWork
     file delete -force $summaryWork
     file mkdir $summaryWork
-    file copy [file join $summaryCase build] [file join $summaryWork build]
+    file copy [file join $summaryCase run] [file join $summaryWork build]
     file copy [file join $summaryCase README.md] [file join $summaryWork README.md]
     dict for {target source} $replace {
         file delete -force [file join $summaryWork build $target]
@@ -85,7 +85,7 @@ test "a table short of a row fails" {
 test "a README without the markers fails" {
     file delete -force $summaryWork
     file mkdir $summaryWork
-    file copy [file join $summaryCase build] [file join $summaryWork build]
+    file copy [file join $summaryCase run] [file join $summaryWork build]
     set handle [open [file join $summaryWork README.md] w]
     puts $handle "# No markers"
     close $handle

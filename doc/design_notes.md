@@ -160,7 +160,7 @@ the pole at 140 MHz at tt (125 MHz at ss_cold, 160 MHz at ff_hot) and gives 230 
 23 and 58 uA from one 1 ns step to the next (trapezoidal ringing); only its average is right. The
 new `start_ns` is read on the `ibias` node instead.
 
-## Open points
+### Open points
 
 - With the servo on after reset, the output CM is held at `vcm` by the servo and C1, and C2 no
   longer sets any DC level. C2 and its phases now add only the 250 MHz ripple (up to 3.1 mV peak to
