@@ -132,14 +132,14 @@ xrst_bf rst rst_n vddl vss lo_inv
 xclamp_a code_a3 code_a2 below12_a vddl vss lo_nand2
 xqa0_n code_a0 below12_a qa0_in vddl vss lo_nand2
 xqa1_n code_a1 below12_a qa1_in vddl vss lo_nand2
-xlat_a0 qa0_in qa0_n qa0 rst rst_n vddl vss lo_latch wn=2 $ select lines of five AOI22 gates
-xlat_a1 qa1_in qa1_n qa1 rst rst_n vddl vss lo_latch wn=2 $ select lines of five AOI22 gates
+xlat_a0 qa0_in qa0_n qa0 rst rst_n vddl vss lo_latch wn=2 $ select lines of the rotator
+xlat_a1 qa1_in qa1_n qa1 rst rst_n vddl vss lo_latch wn=2 $ select lines of the rotator
 
 xclamp_b code_b3 code_b2 below12_b vddl vss lo_nand2
 xqb0_n code_b0 below12_b qb0_in vddl vss lo_nand2
 xqb1_n code_b1 below12_b qb1_in vddl vss lo_nand2
-xlat_b0 qb0_in qb0_n qb0 rst rst_n vddl vss lo_latch wn=2 $ select lines of five AOI22 gates
-xlat_b1 qb1_in qb1_n qb1 rst rst_n vddl vss lo_latch wn=2 $ select lines of five AOI22 gates
+xlat_b0 qb0_in qb0_n qb0 rst rst_n vddl vss lo_latch wn=2 $ select lines of the rotator
+xlat_b1 qb1_in qb1_n qb1 rst rst_n vddl vss lo_latch wn=2 $ select lines of the rotator
 
 * release chain
 * The counter release is synchronised on /I and handed to Q three quarters of a cycle later. The

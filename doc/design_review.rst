@@ -124,15 +124,18 @@ schematic runs named in the README's table of results.
    * - 15
      - Handing the release from I to Q leaves 250 ps for a flop at ss_cold.
      - medium
-     - Rings on I or /Q take the release from the I flop and rings on Q or /I from the /Q flop,
-       each with at least half a cycle of set-up and hold.
-     - ``lo`` slot errors at every corner; ``timing`` at ss_cold.
+     - The release is synchronised on /I and handed to Q, three quarters of a cycle later. Rings on
+       I or /Q take it from the first flop and rings on Q or /I from the second, each at least a
+       quarter of a cycle from its own (delayed) clock edges.
+     - ``lo`` slot errors at every corner over the code pairs (0, 12), (5, 10) and (11, 15),
+       which cover q = 0 to 3; ``timing`` at ss_cold. At ss_cold the generator still fails for
+       other causes, so that corner gives no figure yet.
    * - 16
      - A generator with every function of the plan needs about 700 transistors.
      - medium
      - Fewer transistors than the first cut's 760 as the target.
-     - Transistor count in doc/design_notes.md; the rebuilt generator has 822, so the target is
-       still open.
+     - Transistor count in doc/design_notes.md; the rebuilt generator has 956, so the target is
+       still open (listed in signoff/pending).
    * - 17
      - Under mismatch the first cut lost its output in two of five samples at tt, from a runt
        resample pulse.

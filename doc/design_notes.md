@@ -204,7 +204,7 @@ early clocks overloaded the rotators' first stage there (outputs high for only 0
 cycle). The fix was structural: the ring now holds the window of the negative pulses only, and a
 second register takes the ring's next state when E falls, right after the last positive pulse,
 and holds the window of the positive pulses. Every window then changes three quarters of a cycle
-before the pulse it gates (margin 410 to 610 ps at the three corners).
+before the pulse it gates (margins of 430 to 610 ps in the runs that could measure them).
 
 **Pulses twice a quarter wide.** 1 um pull-ups in the pulse gates delayed each pulse's end by
 about 90 ps, and the taper behind them added the rest, so the switch pulses read 400 to 540 ps
@@ -212,19 +212,18 @@ wide. The pulse gates' pull-ups and the drivers' pull-downs were sized up.
 
 **Resample guard.** The resample start runs through the opposite edges of every stage from the
 end of a code-12 negative pulse, so the one-stage tap offset of the plan was eaten by the
-difference: guards of -80 to -150 ps at tt. Weakening the resample's starting phase moved the
-start but killed the pulse at ss_cold, and taking every ending phase from the early taps (so that
-every pulse ends one stage early) gave 20 to 45 ps guards at tt and ff_hot but pulses of 130 to 150
-ps that no longer reached 90 % of vdd at ss_cold. The resample now starts two inverters behind
-/Q and ends on /I from the phase buffers, through a copy of the rotator that is lighter than the
-antenna rotators, which moves its end early against the next antenna pulse.
+difference. The attempts are listed below under "Resample guard, attempts".
 
 **Release chain.** The plan hands the release from I to /Q to /I to Q. Working the edges through
-showed that a ring whose clock is I or /Q (q = 1 or 0) can take the release from the I flop and a
-ring on Q or /I (q = 2 or 3) from the /Q flop with at least half a cycle of set-up and hold, and
-that the preset is then branch -m for every q. So the chain has two synchronising flops on I and
-one hand-off flop on /Q, and the preset needs no logic on q. The three flops run from the early
-taps, with a dummy flop load on the Q pair, so the phase buffers carry no flop clocks.
+showed that a ring whose clock is I or /Q (q = 1 or 0) can take the release from one flop and a
+ring on Q or /I (q = 2 or 3) from a second one three quarters of a cycle later, and that the
+preset is then branch -m for every q, so it needs no logic on q. A first version synchronised on
+I and handed to /Q. It put the rings of q = 1 and 3 a cycle off, because their clocks run about
+two stages (250 to 350 ps) behind the phase buffers, so they saw the release on the same edge that
+set it. The chain now synchronises on /I and hands to Q, which leaves each ring a quarter of a
+cycle or more from its own edges at the three corners. The three flops run from the early taps,
+with a dummy flop load on the Q pair, so the phase buffers carry no flop clocks. The lo bench
+covers q = 0 to 3 and the clamp with the code pairs (0, 12), (5, 10) and (11, 15).
 
 **Release on a clock edge.** The benches released cnt_rst_n at 3.0 ns, on clk_i's rising edge.
 They now release it at 3.45 ns, so that the synchroniser samples a settled level at every corner.
@@ -235,7 +234,52 @@ gated domain through a gate input only.
 
 **Power.** With rotators sized for sharp edges at ss_cold the generator drew 10.7 mW at tt, which
 with the amplifier's 3.6 mW is over the specification's 13 mW. The pulse gates were made small
-(2/3 um inputs) and the rotators sized to them.
+(2/3 um inputs) and the rotators sized to them; the generator then drew 9.3 mW and the slice
+12.8 mW at tt (power bench).
+
+**Select lines too weak.** At ss_cold the rotator of an antenna with q = 1 lost its duty cycle and
+gave no pulses. Its select lines came from minimum latch outputs, and the rotator's switching
+inputs coupled onto them. The code latches now drive them with 2 um inverters.
+
+**Still open at ss_cold.** The committed generator works at tt and ff_hot (no slot errors over
+the code pairs (0, 12), (5, 10) and (11, 15), every pulse at vdd, window margins above 500 ps,
+edge spread under 1.5 ps) but not at ss_cold. Three causes were found there with a scratch copy
+and the lo bench, after the sign-off run below had started, so none of them is in the committed
+netlist:
+
+- The ring clocks come from an AOI22 copy whose rising edge is slow at ss_cold, so the clock
+  pair lost its duty cycle (high for 0.3 ns of 1 ns). The positive-window register then missed
+  edges and one branch's positive pulse moved into the next branch's slot. AOI22 gates with PMOS
+  three times the NMOS width in the rotators and the clock copies fixed this in the scratch copy:
+  every antenna pulse sat in its slot at ss_cold with 234 to 253 ps width and full peak.
+- The resample ring was clocked from the first rotator stage, one AOI22 ahead of er, so at ss_cold
+  it stepped inside the resample window and cut the pulse. In the scratch copy it takes its clock
+  from a lightly loaded copy of er instead.
+- Even so, /Q two inverters late and /I overlap by only about 120 ps at the ss_cold resample
+  gate, and the taper behind it cannot pass that: no resample pulse reaches 0.8 V. Taking /Q one
+  inverter late, or from the phase buffers, gives the overlap back at the cost of the resample
+  guard, which is already negative.
+
+**Odd codes 60 to 75 ps off in the sign-off run.** The timing bench of the sign-off run read
+61 ps at code 1 and 73 ps at code 3 at tt (48 and 61 ps at ff_hot), against 0.0 and 0.03 ps at
+codes 0 and 12. The first rotator stage passes phase j through the AOI22's upper PMOS pair for
+q0 = 0 and phase j + 1 through its lower pair for q0 = 1, so the rising edge of an odd code's
+phases runs through a differently charged stack. The lo bench's slot check (100 ps tolerance) did
+not see it. The fix is a first stage whose two data inputs sit in identical positions, for example
+NAND2 pairs into a NAND2; it is not built yet.
+
+**Code 2 a cycle off at tt.** In the same run antenna B at code 2 read a whole-cycle delay error of
+993 ps at tt, while code 10 (the same q) had no slot error in the lo bench. The cause is not found
+yet.
+
+**Resample guard, attempts.** The row asks for 20 ps at the 0.8 V switch threshold. (1) Tap
+offsets as planned (/Q one stage late, /I one stage early): -80 ps at tt, -70 ps at ff_hot.
+(2) A weak pull-up on the resample's starting phase: +10 ps at ff_hot but no resample pulse at tt
+and ss_cold. (3) Every ending phase from the early taps: +45 ps at tt and +34 ps at ff_hot, but
+antenna pulses of 130 to 150 ps that peaked at 85 to 92 % of vdd. (4) /Q two inverters late and /I
+from the phase buffers through a lighter copy (committed): -40 ps at tt and -31 ps at ff_hot. The
+cause is that a resample start and an antenna pulse end run through opposite edges of every stage,
+which differ by about 100 ps at tt. The row stays pending.
 
 ## Measurement
 
