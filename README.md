@@ -99,7 +99,9 @@ doc/crossed_corners.md, failures included.
 Wall time of each run in the `signoff run` behind the table above, with eight single-threaded
 ngspice runs side by side on 8 cores, so each is longer than the same run alone. The whole run
 took 77 minutes (4606 s of spec checks). A 120 ns whole-slice transient takes about 4.5 minutes
-there; its CPU time alone, ngspice's own figure, was not measured in this run.
+there. Run alone on the idle machine (the alias deck of that run at tt, one thread), one 120 ns
+transient took 256 s from start to its output file, against the plan's budget of 2.5 CPU minutes;
+ngspice's own rusage line did not print in that batch run, so this is wall time.
 
 | Bench | Transients | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
