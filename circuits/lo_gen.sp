@@ -90,54 +90,54 @@ xsfb q_n s ck_n ck vdd vss lo_tg
 * power switch
 * Everything after the clock input gates runs from vddl. In power-down the hvt header opens it
 * and the clamps hold every switch gate and amplifier control low.
-xpd clk_en pd vdd vss lo_inv wn=0.42 wp=0.84
+xpd clk_en pd vdd vss lo_inv wn=0.42 wp=0.84 $ static, gates of the header and clamps
 * three 400 um hvt devices, about 2 ohm together at ss_cold; the kit's bins end below 1200 um
-xhdr1 vddl pd vdd vdd sky130_fd_pr__pfet_01v8_hvt w=400 l=0.15 ad=116 as=116 pd=800.58 ps=800.58
-xhdr2 vddl pd vdd vdd sky130_fd_pr__pfet_01v8_hvt w=400 l=0.15 ad=116 as=116 pd=800.58 ps=800.58
-xhdr3 vddl pd vdd vdd sky130_fd_pr__pfet_01v8_hvt w=400 l=0.15 ad=116 as=116 pd=800.58 ps=800.58
+xhdr1 vddl pd vdd vdd sky130_fd_pr__pfet_01v8_hvt w=400 l=0.15 ad=116 as=116 pd=800.58 ps=800.58 $ about 5 mA peak each through a third of the header
+xhdr2 vddl pd vdd vdd sky130_fd_pr__pfet_01v8_hvt w=400 l=0.15 ad=116 as=116 pd=800.58 ps=800.58 $ about 5 mA peak each through a third of the header
+xhdr3 vddl pd vdd vdd sky130_fd_pr__pfet_01v8_hvt w=400 l=0.15 ad=116 as=116 pd=800.58 ps=800.58 $ about 5 mA peak each through a third of the header
 xdecap1 vddl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, rides out the edge currents
-xdecap2 vddl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdecap2 vddl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ second 1.8 pF
 
 * clock input gates, on the ungated supply
 * Each output is also the early tap of the opposite phase.
-xin_ip clk_ip clk_en e2 vdd vss lo_nand2 wn=4 wp=4
-xin_qp clk_qp clk_en e3 vdd vss lo_nand2 wn=4 wp=4
-xin_in clk_in clk_en e0 vdd vss lo_nand2 wn=4 wp=4
-xin_qn clk_qn clk_en e1 vdd vss lo_nand2 wn=4 wp=4
+xin_ip clk_ip clk_en e2 vdd vss lo_nand2 wn=4 wp=4 $ drives a phase buffer, one resample input and flop clocks
+xin_qp clk_qp clk_en e3 vdd vss lo_nand2 wn=4 wp=4 $ drives a phase buffer, one resample input and flop clocks
+xin_in clk_in clk_en e0 vdd vss lo_nand2 wn=4 wp=4 $ drives a phase buffer, one resample input and flop clocks
+xin_qn clk_qn clk_en e1 vdd vss lo_nand2 wn=4 wp=4 $ drives a phase buffer, one resample input and flop clocks
 
 * phase buffers: ph0 to ph3 are I, Q, /I, /Q
 * Every buffer carries five rotator inputs and one late-tap inverter whatever the codes.
-xbuf0 e2 ph0 vddl vss lo_inv wn=4 wp=8
-xbuf1 e3 ph1 vddl vss lo_inv wn=4 wp=8
-xbuf2 e0 ph2 vddl vss lo_inv wn=4 wp=8
-xbuf3 e1 ph3 vddl vss lo_inv wn=4 wp=8
+xbuf0 e2 ph0 vddl vss lo_inv wn=4 wp=8 $ five rotator inputs and a late inverter
+xbuf1 e3 ph1 vddl vss lo_inv wn=4 wp=8 $ five rotator inputs and a late inverter
+xbuf2 e0 ph2 vddl vss lo_inv wn=4 wp=8 $ five rotator inputs and a late inverter
+xbuf3 e1 ph3 vddl vss lo_inv wn=4 wp=8 $ five rotator inputs and a late inverter
 
 * late taps, two inverters behind each phase, for the resample start
-xlate0a ph0 lt0_n vddl vss lo_inv wn=1 wp=2
-xlate0 lt0_n lt0 vddl vss lo_inv wn=1.5 wp=3
-xlate1a ph1 lt1_n vddl vss lo_inv wn=1 wp=2
-xlate1 lt1_n lt1 vddl vss lo_inv wn=1.5 wp=3
-xlate2a ph2 lt2_n vddl vss lo_inv wn=1 wp=2
-xlate2 lt2_n lt2 vddl vss lo_inv wn=1.5 wp=3
-xlate3a ph3 lt3_n vddl vss lo_inv wn=1 wp=2
-xlate3 lt3_n lt3 vddl vss lo_inv wn=1.5 wp=3
+xlate0a ph0 lt0_n vddl vss lo_inv wn=1 wp=2 $ light load on the phase buffer
+xlate0 lt0_n lt0 vddl vss lo_inv wn=1.5 wp=3 $ one resample rotator input
+xlate1a ph1 lt1_n vddl vss lo_inv wn=1 wp=2 $ light load on the phase buffer
+xlate1 lt1_n lt1 vddl vss lo_inv wn=1.5 wp=3 $ one resample rotator input
+xlate2a ph2 lt2_n vddl vss lo_inv wn=1 wp=2 $ light load on the phase buffer
+xlate2 lt2_n lt2 vddl vss lo_inv wn=1.5 wp=3 $ one resample rotator input
+xlate3a ph3 lt3_n vddl vss lo_inv wn=1 wp=2 $ light load on the phase buffer
+xlate3 lt3_n lt3 vddl vss lo_inv wn=1.5 wp=3 $ one resample rotator input
 
 * reset input and code capture
-xrst_in cnt_rst_n rst vddl vss lo_inv
-xrst_bf rst rst_n vddl vss lo_inv
+xrst_in cnt_rst_n rst vddl vss lo_inv $ static, minimum
+xrst_bf rst rst_n vddl vss lo_inv $ static, minimum
 
 * Codes 13 to 15 read as 12: the quarter is forced to 0 when both cycle bits are set.
 * The select lines are driven hard, because the rotator's switching inputs couple onto them and
 * a weak select line at ss_cold let the rotator's outputs lose their duty cycle.
-xclamp_a code_a3 code_a2 below12_a vddl vss lo_nand2
-xqa0_n code_a0 below12_a qa0_in vddl vss lo_nand2
-xqa1_n code_a1 below12_a qa1_in vddl vss lo_nand2
+xclamp_a code_a3 code_a2 below12_a vddl vss lo_nand2 $ static code logic, minimum
+xqa0_n code_a0 below12_a qa0_in vddl vss lo_nand2 $ static code logic, minimum
+xqa1_n code_a1 below12_a qa1_in vddl vss lo_nand2 $ static code logic, minimum
 xlat_a0 qa0_in qa0_n qa0 rst rst_n vddl vss lo_latch wn=2 $ select lines of the rotator
 xlat_a1 qa1_in qa1_n qa1 rst rst_n vddl vss lo_latch wn=2 $ select lines of the rotator
 
-xclamp_b code_b3 code_b2 below12_b vddl vss lo_nand2
-xqb0_n code_b0 below12_b qb0_in vddl vss lo_nand2
-xqb1_n code_b1 below12_b qb1_in vddl vss lo_nand2
+xclamp_b code_b3 code_b2 below12_b vddl vss lo_nand2 $ static code logic, minimum
+xqb0_n code_b0 below12_b qb0_in vddl vss lo_nand2 $ static code logic, minimum
+xqb1_n code_b1 below12_b qb1_in vddl vss lo_nand2 $ static code logic, minimum
 xlat_b0 qb0_in qb0_n qb0 rst rst_n vddl vss lo_latch wn=2 $ select lines of the rotator
 xlat_b1 qb1_in qb1_n qb1 rst rst_n vddl vss lo_latch wn=2 $ select lines of the rotator
 
@@ -149,35 +149,35 @@ xlat_b1 qb1_in qb1_n qb1 rst rst_n vddl vss lo_latch wn=2 $ select lines of the 
 * These flops run from the early taps, so the phase buffers carry no flop clocks. Each early
 * tap carries two flop clocks: the I pair clocks both synchronising flops, the Q pair the hand-off
 * flop and a dummy flop's clock gates.
-xsync1 rst_n sync1 sync1_n e2 e0 vddl vss lo_dff
-xsync2 sync1 rel_i rel_i_n e2 e0 vddl vss lo_dff
-xhand rel_i rel_q rel_q_n e1 e3 vddl vss lo_dff
-xdum1 vss vss e1 e3 vddl vss lo_tg
-xdum2 vss vss e3 e1 vddl vss lo_tg
-xdum3 vss vss e1 e3 vddl vss lo_tg wn=0.84 wp=1.68
-xdum4 vss vss e3 e1 vddl vss lo_tg
+xsync1 rst_n sync1 sync1_n e2 e0 vddl vss lo_dff $ release chain, timing set by the early taps
+xsync2 sync1 rel_i rel_i_n e2 e0 vddl vss lo_dff $ release chain, timing set by the early taps
+xhand rel_i rel_q rel_q_n e1 e3 vddl vss lo_dff $ release chain, timing set by the early taps
+xdum1 vss vss e1 e3 vddl vss lo_tg $ one flop clock load on the Q pair
+xdum2 vss vss e3 e1 vddl vss lo_tg $ one flop clock load on the Q pair
+xdum3 vss vss e1 e3 vddl vss lo_tg wn=0.84 wp=1.68 $ one flop clock load on the Q pair
+xdum4 vss vss e3 e1 vddl vss lo_tg $ one flop clock load on the Q pair
 
 * antenna A phase rotator, two stages of AOI22
 * Stage one turns by q0 and stage two by 2 q1, so sa, eba, sba and ea are phases q, q+1, q+2, q-1.
 * Every phase buffer sees one selected and one idle input here whatever the code.
-xra10 qa0_n ph0 qa0 ph1 ra10 vddl vss lo_aoi22 wn=1.5 wp=3
-xra11 qa0_n ph1 qa0 ph2 ra11 vddl vss lo_aoi22 wn=1.5 wp=3
-xra12 qa0_n ph2 qa0 ph3 ra12 vddl vss lo_aoi22 wn=1.5 wp=3
-xra13 qa0_n ph3 qa0 ph0 ra13 vddl vss lo_aoi22 wn=1.5 wp=3
+xra10 qa0_n ph0 qa0 ph1 ra10 vddl vss lo_aoi22 wn=1.5 wp=3 $ two second-stage inputs and a clock-copy input
+xra11 qa0_n ph1 qa0 ph2 ra11 vddl vss lo_aoi22 wn=1.5 wp=3 $ two second-stage inputs and a clock-copy input
+xra12 qa0_n ph2 qa0 ph3 ra12 vddl vss lo_aoi22 wn=1.5 wp=3 $ two second-stage inputs and a clock-copy input
+xra13 qa0_n ph3 qa0 ph0 ra13 vddl vss lo_aoi22 wn=1.5 wp=3 $ two second-stage inputs and a clock-copy input
 xra20 qa1_n ra10 qa1 ra12 sa vddl vss lo_aoi22 wn=2 wp=4 $ four pulse gates
 xra21 qa1_n ra11 qa1 ra13 eba vddl vss lo_aoi22 wn=2 wp=4 $ four pulse gates
 xra22 qa1_n ra12 qa1 ra10 sba vddl vss lo_aoi22 wn=2 wp=4 $ four pulse gates
 xra23 qa1_n ra13 qa1 ra11 ea vddl vss lo_aoi22 wn=2 wp=4 $ four pulse gates
 
 * antenna B phase rotator
-xrb10 qb0_n ph0 qb0 ph1 rb10 vddl vss lo_aoi22 wn=1.5 wp=3
-xrb11 qb0_n ph1 qb0 ph2 rb11 vddl vss lo_aoi22 wn=1.5 wp=3
-xrb12 qb0_n ph2 qb0 ph3 rb12 vddl vss lo_aoi22 wn=1.5 wp=3
-xrb13 qb0_n ph3 qb0 ph0 rb13 vddl vss lo_aoi22 wn=1.5 wp=3
-xrb20 qb1_n rb10 qb1 rb12 sb vddl vss lo_aoi22 wn=2 wp=4
-xrb21 qb1_n rb11 qb1 rb13 ebb vddl vss lo_aoi22 wn=2 wp=4
-xrb22 qb1_n rb12 qb1 rb10 sbb vddl vss lo_aoi22 wn=2 wp=4
-xrb23 qb1_n rb13 qb1 rb11 eb vddl vss lo_aoi22 wn=2 wp=4
+xrb10 qb0_n ph0 qb0 ph1 rb10 vddl vss lo_aoi22 wn=1.5 wp=3 $ two second-stage inputs and a clock-copy input
+xrb11 qb0_n ph1 qb0 ph2 rb11 vddl vss lo_aoi22 wn=1.5 wp=3 $ two second-stage inputs and a clock-copy input
+xrb12 qb0_n ph2 qb0 ph3 rb12 vddl vss lo_aoi22 wn=1.5 wp=3 $ two second-stage inputs and a clock-copy input
+xrb13 qb0_n ph3 qb0 ph0 rb13 vddl vss lo_aoi22 wn=1.5 wp=3 $ two second-stage inputs and a clock-copy input
+xrb20 qb1_n rb10 qb1 rb12 sb vddl vss lo_aoi22 wn=2 wp=4 $ four pulse gates
+xrb21 qb1_n rb11 qb1 rb13 ebb vddl vss lo_aoi22 wn=2 wp=4 $ four pulse gates
+xrb22 qb1_n rb12 qb1 rb10 sbb vddl vss lo_aoi22 wn=2 wp=4 $ four pulse gates
+xrb23 qb1_n rb13 qb1 rb11 eb vddl vss lo_aoi22 wn=2 wp=4 $ four pulse gates
 
 * resample phases through a copy of the rotator, wider for the heavier load, its select tied
 * sr is /Q from the late taps and er is /I from the phase buffers. The resample pulse is the third
@@ -185,17 +185,17 @@ xrb23 qb1_n rb13 qb1 rb11 eb vddl vss lo_aoi22 wn=2 wp=4
 * negative pulse; at its end the antenna pulses start later than it ends, because their rotators
 * are slower than this lightly loaded copy. rs10 and rs13 are unused phases that keep the taps'
 * loads equal; rs13 also clocks the resample ring.
-xrs10 vss lt0 vddl lt1 rs10 vddl vss lo_aoi22 wn=2 wp=4
-xrs12 vss lt2 vddl lt3 rs12 vddl vss lo_aoi22 wn=2 wp=4
-xrs11 vss ph1 vddl ph2 rs11 vddl vss lo_aoi22 wn=2 wp=4
-xrs13 vss ph3 vddl ph0 rs13 vddl vss lo_aoi22 wn=2 wp=4
+xrs10 vss lt0 vddl lt1 rs10 vddl vss lo_aoi22 wn=2 wp=4 $ one second-stage input, as in the antenna rotators
+xrs12 vss lt2 vddl lt3 rs12 vddl vss lo_aoi22 wn=2 wp=4 $ one second-stage input, as in the antenna rotators
+xrs11 vss ph1 vddl ph2 rs11 vddl vss lo_aoi22 wn=2 wp=4 $ one second-stage input, as in the antenna rotators
+xrs13 vss ph3 vddl ph0 rs13 vddl vss lo_aoi22 wn=2 wp=4 $ one second-stage input, as in the antenna rotators
 xrs20 vss rs10 vddl rs12 sr vddl vss lo_aoi22 wn=6 wp=12 $ four resample gates
 xre20 vss rs13 vddl rs11 er vddl vss lo_aoi22 wn=6 wp=12 $ four resample gates
 * gate loads matching the ring-clock copy on each first-stage node of the antenna rotators
-xdum_rs11n vss rs11 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdum_rs11p vddl rs11 vddl vddl sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdum_rs12n vss rs12 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdum_rs12p vddl rs12 vddl vddl sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdum_rs11n vss rs11 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stands for a clock-copy input
+xdum_rs11p vddl rs11 vddl vddl sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ stands for a clock-copy input
+xdum_rs12n vss rs12 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stands for a clock-copy input
+xdum_rs12p vddl rs12 vddl vddl sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ stands for a clock-copy input
 
 * cycle rings, two-bit Johnson counters (00, 01, 11, 10 for branches 0 to 3)
 * Each ring steps as its antenna's ending phase E rises and holds the window of the negative
@@ -208,181 +208,181 @@ xdum_rs12p vddl rs12 vddl vddl sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.1
 * the other two first-stage nodes, so that sa, ea, sba and eba all carry four pulse gates only).
 * The ring steps one inverter after /E falls and the second register two inverters after /E
 * rises, so each window changes only after the pulses it ended have ended at their own gates.
-xcka qa1_n ra11 qa1 ra13 cka_x vddl vss lo_aoi22 wn=1.5 wp=3
+xcka qa1_n ra11 qa1 ra13 cka_x vddl vss lo_aoi22 wn=1.5 wp=3 $ two inverter inputs only
 xcka_i cka_x cka vddl vss lo_inv wn=2 wp=4 $ eight flop clocks and an inverter
 xcka_n cka cka_n vddl vss lo_inv wn=2 wp=4 $ eight flop clocks
-xckd_a qa1_n ra12 qa1 ra10 ckd_a vddl vss lo_aoi22 wn=1.5 wp=3
-xrel_a rel_q rel_a qa1 qa1_n vddl vss lo_tg
-xrel_a2 rel_i rel_a qa1_n qa1 vddl vss lo_tg
-xrel_an rel_a rel_a_n vddl vss lo_inv
-xma2_n code_a2 ma0_n vddl vss lo_inv
-xma3_n code_a3 ma1_n vddl vss lo_inv
-xma3 ma1_n ma1 vddl vss lo_inv
-xmxa_0 ma1_n mxa code_a2 ma0_n vddl vss lo_tg
-xmxa_1 ma1 mxa ma0_n code_a2 vddl vss lo_tg
-xda0_r ja1_n da0 rel_a rel_a_n vddl vss lo_tg
-xda0_p ma1 da0 rel_a_n rel_a vddl vss lo_tg
-xda1_r ja0 da1 rel_a rel_a_n vddl vss lo_tg
-xda1_p mxa da1 rel_a_n rel_a vddl vss lo_tg
-xfa0 da0 ja0 ja0_n cka cka_n vddl vss lo_dff wn=2 wp=4 wm=1 ws=1.5
-xfa1 da1 ja1 ja1_n cka cka_n vddl vss lo_dff wn=2 wp=4 wm=1 ws=1.5
-xfpa0 ja1_n wpa0 wpa0_n cka_n cka vddl vss lo_dff wn=2 wp=4 wm=1 ws=1.5
-xfpa1 ja0 wpa1 wpa1_n cka_n cka vddl vss lo_dff wn=2 wp=4 wm=1 ws=1.5
+xckd_a qa1_n ra12 qa1 ra10 ckd_a vddl vss lo_aoi22 wn=1.5 wp=3 $ dummy, the clock copy load on the even nodes
+xrel_a rel_q rel_a qa1 qa1_n vddl vss lo_tg $ static release select, minimum
+xrel_a2 rel_i rel_a qa1_n qa1 vddl vss lo_tg $ static release select, minimum
+xrel_an rel_a rel_a_n vddl vss lo_inv $ two pass gates
+xma2_n code_a2 ma0_n vddl vss lo_inv $ static preset logic, minimum
+xma3_n code_a3 ma1_n vddl vss lo_inv $ static preset logic, minimum
+xma3 ma1_n ma1 vddl vss lo_inv $ static preset logic, minimum
+xmxa_0 ma1_n mxa code_a2 ma0_n vddl vss lo_tg $ static preset logic, minimum
+xmxa_1 ma1 mxa ma0_n code_a2 vddl vss lo_tg $ static preset logic, minimum
+xda0_r ja1_n da0 rel_a rel_a_n vddl vss lo_tg $ load or shift select, minimum
+xda0_p ma1 da0 rel_a_n rel_a vddl vss lo_tg $ load or shift select, minimum
+xda1_r ja0 da1 rel_a rel_a_n vddl vss lo_tg $ load or shift select, minimum
+xda1_p mxa da1 rel_a_n rel_a vddl vss lo_tg $ load or shift select, minimum
+xfa0 da0 ja0 ja0_n cka cka_n vddl vss lo_dff wn=2 wp=4 wm=1 ws=1.5 $ two pulse-gate window inputs and a register input
+xfa1 da1 ja1 ja1_n cka cka_n vddl vss lo_dff wn=2 wp=4 wm=1 ws=1.5 $ two pulse-gate window inputs and a register input
+xfpa0 ja1_n wpa0 wpa0_n cka_n cka vddl vss lo_dff wn=2 wp=4 wm=1 ws=1.5 $ four pulse-gate window inputs
+xfpa1 ja0 wpa1 wpa1_n cka_n cka vddl vss lo_dff wn=2 wp=4 wm=1 ws=1.5 $ four pulse-gate window inputs
 
-xckb qb1_n rb11 qb1 rb13 ckb_x vddl vss lo_aoi22 wn=1.5 wp=3
-xckb_i ckb_x ckb vddl vss lo_inv wn=2 wp=4
-xckb_n ckb ckb_n vddl vss lo_inv wn=2 wp=4
-xckd_b qb1_n rb12 qb1 rb10 ckd_b vddl vss lo_aoi22 wn=1.5 wp=3
-xrel_b rel_q rel_b qb1 qb1_n vddl vss lo_tg
-xrel_b2 rel_i rel_b qb1_n qb1 vddl vss lo_tg
-xrel_bn rel_b rel_b_n vddl vss lo_inv
-xmb2_n code_b2 mb0_n vddl vss lo_inv
-xmb3_n code_b3 mb1_n vddl vss lo_inv
-xmb3 mb1_n mb1 vddl vss lo_inv
-xmxb_0 mb1_n mxb code_b2 mb0_n vddl vss lo_tg
-xmxb_1 mb1 mxb mb0_n code_b2 vddl vss lo_tg
-xdb0_r jb1_n db0 rel_b rel_b_n vddl vss lo_tg
-xdb0_p mb1 db0 rel_b_n rel_b vddl vss lo_tg
-xdb1_r jb0 db1 rel_b rel_b_n vddl vss lo_tg
-xdb1_p mxb db1 rel_b_n rel_b vddl vss lo_tg
-xfb0 db0 jb0 jb0_n ckb ckb_n vddl vss lo_dff wn=2 wp=4 wm=1 ws=1.5
-xfb1 db1 jb1 jb1_n ckb ckb_n vddl vss lo_dff wn=2 wp=4 wm=1 ws=1.5
-xfpb0 jb1_n wpb0 wpb0_n ckb_n ckb vddl vss lo_dff wn=2 wp=4 wm=1 ws=1.5
-xfpb1 jb0 wpb1 wpb1_n ckb_n ckb vddl vss lo_dff wn=2 wp=4 wm=1 ws=1.5
+xckb qb1_n rb11 qb1 rb13 ckb_x vddl vss lo_aoi22 wn=1.5 wp=3 $ two inverter inputs only
+xckb_i ckb_x ckb vddl vss lo_inv wn=2 wp=4 $ eight flop clocks and an inverter
+xckb_n ckb ckb_n vddl vss lo_inv wn=2 wp=4 $ eight flop clocks
+xckd_b qb1_n rb12 qb1 rb10 ckd_b vddl vss lo_aoi22 wn=1.5 wp=3 $ dummy, the clock copy load on the even nodes
+xrel_b rel_q rel_b qb1 qb1_n vddl vss lo_tg $ static release select, minimum
+xrel_b2 rel_i rel_b qb1_n qb1 vddl vss lo_tg $ static release select, minimum
+xrel_bn rel_b rel_b_n vddl vss lo_inv $ two pass gates
+xmb2_n code_b2 mb0_n vddl vss lo_inv $ static preset logic, minimum
+xmb3_n code_b3 mb1_n vddl vss lo_inv $ static preset logic, minimum
+xmb3 mb1_n mb1 vddl vss lo_inv $ static preset logic, minimum
+xmxb_0 mb1_n mxb code_b2 mb0_n vddl vss lo_tg $ static preset logic, minimum
+xmxb_1 mb1 mxb mb0_n code_b2 vddl vss lo_tg $ static preset logic, minimum
+xdb0_r jb1_n db0 rel_b rel_b_n vddl vss lo_tg $ load or shift select, minimum
+xdb0_p mb1 db0 rel_b_n rel_b vddl vss lo_tg $ load or shift select, minimum
+xdb1_r jb0 db1 rel_b rel_b_n vddl vss lo_tg $ load or shift select, minimum
+xdb1_p mxb db1 rel_b_n rel_b vddl vss lo_tg $ load or shift select, minimum
+xfb0 db0 jb0 jb0_n ckb ckb_n vddl vss lo_dff wn=2 wp=4 wm=1 ws=1.5 $ two pulse-gate window inputs and a register input
+xfb1 db1 jb1 jb1_n ckb ckb_n vddl vss lo_dff wn=2 wp=4 wm=1 ws=1.5 $ two pulse-gate window inputs and a register input
+xfpb0 jb1_n wpb0 wpb0_n ckb_n ckb vddl vss lo_dff wn=2 wp=4 wm=1 ws=1.5 $ four pulse-gate window inputs
+xfpb1 jb0 wpb1 wpb1_n ckb_n ckb vddl vss lo_dff wn=2 wp=4 wm=1 ws=1.5 $ four pulse-gate window inputs
 
 * resample ring, preset to branch 1 (m = 3)
 * It steps when er falls, right after a resample pulse, three quarters of a cycle before the next.
 * Its clock is then near clk_i's edge, so it takes the release from rel_i.
 xrck rs13 rck vddl vss lo_inv wn=2 wp=4 $ four flop clocks
-xdr0_r jr1_n dr0 rel_i rel_i_n vddl vss lo_tg
-xdr0_p vddl dr0 rel_i_n rel_i vddl vss lo_tg
-xdr1_r jr0 dr1 rel_i rel_i_n vddl vss lo_tg
-xdr1_p vss dr1 rel_i_n rel_i vddl vss lo_tg
-xfr0 dr0 jr0 jr0_n rck rs13 vddl vss lo_dff wn=2 wp=4 wm=1 ws=1.5
-xfr1 dr1 jr1 jr1_n rck rs13 vddl vss lo_dff wn=2 wp=4 wm=1 ws=1.5
+xdr0_r jr1_n dr0 rel_i rel_i_n vddl vss lo_tg $ load or shift select, minimum
+xdr0_p vddl dr0 rel_i_n rel_i vddl vss lo_tg $ load or shift select, minimum
+xdr1_r jr0 dr1 rel_i rel_i_n vddl vss lo_tg $ load or shift select, minimum
+xdr1_p vss dr1 rel_i_n rel_i vddl vss lo_tg $ load or shift select, minimum
+xfr0 dr0 jr0 jr0_n rck rs13 vddl vss lo_dff wn=2 wp=4 wm=1 ws=1.5 $ resample windows and CMFB phases
+xfr1 dr1 jr1 jr1_n rck rs13 vddl vss lo_dff wn=2 wp=4 wm=1 ws=1.5 $ resample windows and CMFB phases
 
 * CMFB phases, the resample ring's states 1 and 3
-xcm1 jr1 jr0_n cm_ph1 vddl vss lo_nor2 wn=1 wp=4
-xcm2 jr1_n jr0 cm_ph2 vddl vss lo_nor2 wn=1 wp=4
+xcm1 jr1 jr0_n cm_ph1 vddl vss lo_nor2 wn=1 wp=4 $ two 1 um CMFB switches and a resample window
+xcm2 jr1_n jr0 cm_ph2 vddl vss lo_nor2 wn=1 wp=4 $ two 1 um CMFB switches and a resample window
 
 * antenna pulse gates and drivers
 * The pulse gates stay small to keep the 1 GHz phase load low, so each drives a two-inverter
 * taper into its switch driver.
-xga_p0 sa ea wpa1_n wpa0_n ga_p0 vddl vss lo_nand4
-xga_n0 sba eba ja1_n ja0_n ga_n0 vddl vss lo_nand4
-xga_p1 sa ea wpa1_n wpa0 ga_p1 vddl vss lo_nand4
-xga_n1 sba eba ja1_n ja0 ga_n1 vddl vss lo_nand4
-xga_p2 sa ea wpa1 wpa0 ga_p2 vddl vss lo_nand4
-xga_n2 sba eba ja1 ja0 ga_n2 vddl vss lo_nand4
-xga_p3 sa ea wpa1 wpa0_n ga_p3 vddl vss lo_nand4
-xga_n3 sba eba ja1 ja0_n ga_n3 vddl vss lo_nand4
-xgb_p0 sb eb wpb1_n wpb0_n gb_p0 vddl vss lo_nand4
-xgb_n0 sbb ebb jb1_n jb0_n gb_n0 vddl vss lo_nand4
-xgb_p1 sb eb wpb1_n wpb0 gb_p1 vddl vss lo_nand4
-xgb_n1 sbb ebb jb1_n jb0 gb_n1 vddl vss lo_nand4
-xgb_p2 sb eb wpb1 wpb0 gb_p2 vddl vss lo_nand4
-xgb_n2 sbb ebb jb1 jb0 gb_n2 vddl vss lo_nand4
-xgb_p3 sb eb wpb1 wpb0_n gb_p3 vddl vss lo_nand4
-xgb_n3 sbb ebb jb1 jb0_n gb_n3 vddl vss lo_nand4
+xga_p0 sa ea wpa1_n wpa0_n ga_p0 vddl vss lo_nand4 $ small, to keep the 1 GHz phase load low
+xga_n0 sba eba ja1_n ja0_n ga_n0 vddl vss lo_nand4 $ small, to keep the 1 GHz phase load low
+xga_p1 sa ea wpa1_n wpa0 ga_p1 vddl vss lo_nand4 $ small, to keep the 1 GHz phase load low
+xga_n1 sba eba ja1_n ja0 ga_n1 vddl vss lo_nand4 $ small, to keep the 1 GHz phase load low
+xga_p2 sa ea wpa1 wpa0 ga_p2 vddl vss lo_nand4 $ small, to keep the 1 GHz phase load low
+xga_n2 sba eba ja1 ja0 ga_n2 vddl vss lo_nand4 $ small, to keep the 1 GHz phase load low
+xga_p3 sa ea wpa1 wpa0_n ga_p3 vddl vss lo_nand4 $ small, to keep the 1 GHz phase load low
+xga_n3 sba eba ja1 ja0_n ga_n3 vddl vss lo_nand4 $ small, to keep the 1 GHz phase load low
+xgb_p0 sb eb wpb1_n wpb0_n gb_p0 vddl vss lo_nand4 $ small, to keep the 1 GHz phase load low
+xgb_n0 sbb ebb jb1_n jb0_n gb_n0 vddl vss lo_nand4 $ small, to keep the 1 GHz phase load low
+xgb_p1 sb eb wpb1_n wpb0 gb_p1 vddl vss lo_nand4 $ small, to keep the 1 GHz phase load low
+xgb_n1 sbb ebb jb1_n jb0 gb_n1 vddl vss lo_nand4 $ small, to keep the 1 GHz phase load low
+xgb_p2 sb eb wpb1 wpb0 gb_p2 vddl vss lo_nand4 $ small, to keep the 1 GHz phase load low
+xgb_n2 sbb ebb jb1 jb0 gb_n2 vddl vss lo_nand4 $ small, to keep the 1 GHz phase load low
+xgb_p3 sb eb wpb1 wpb0_n gb_p3 vddl vss lo_nand4 $ small, to keep the 1 GHz phase load low
+xgb_n3 sbb ebb jb1 jb0_n gb_n3 vddl vss lo_nand4 $ small, to keep the 1 GHz phase load low
 
 * 12 um of PMOS takes two 28 um mixer gates to vdd inside a quarter at ss_cold.
 xrst_drv rel_i_n drv_rst_n vddl vss lo_inv wn=2 wp=4 $ twenty driver gates
-xda_p0_b1 ga_p0 ga_p0_1 vddl vss lo_inv wn=1 wp=2
-xda_p0_b2 ga_p0_1 ga_p0_2 vddl vss lo_inv wn=3 wp=6
-xda_p0 ga_p0_2 drv_rst_n lo_ap0 vddl vss lo_drv
-xda_p1_b1 ga_p1 ga_p1_1 vddl vss lo_inv wn=1 wp=2
-xda_p1_b2 ga_p1_1 ga_p1_2 vddl vss lo_inv wn=3 wp=6
-xda_p1 ga_p1_2 drv_rst_n lo_ap1 vddl vss lo_drv
-xda_p2_b1 ga_p2 ga_p2_1 vddl vss lo_inv wn=1 wp=2
-xda_p2_b2 ga_p2_1 ga_p2_2 vddl vss lo_inv wn=3 wp=6
-xda_p2 ga_p2_2 drv_rst_n lo_ap2 vddl vss lo_drv
-xda_p3_b1 ga_p3 ga_p3_1 vddl vss lo_inv wn=1 wp=2
-xda_p3_b2 ga_p3_1 ga_p3_2 vddl vss lo_inv wn=3 wp=6
-xda_p3 ga_p3_2 drv_rst_n lo_ap3 vddl vss lo_drv
-xda_n0_b1 ga_n0 ga_n0_1 vddl vss lo_inv wn=1 wp=2
-xda_n0_b2 ga_n0_1 ga_n0_2 vddl vss lo_inv wn=3 wp=6
-xda_n0 ga_n0_2 drv_rst_n lo_an0 vddl vss lo_drv
-xda_n1_b1 ga_n1 ga_n1_1 vddl vss lo_inv wn=1 wp=2
-xda_n1_b2 ga_n1_1 ga_n1_2 vddl vss lo_inv wn=3 wp=6
-xda_n1 ga_n1_2 drv_rst_n lo_an1 vddl vss lo_drv
-xda_n2_b1 ga_n2 ga_n2_1 vddl vss lo_inv wn=1 wp=2
-xda_n2_b2 ga_n2_1 ga_n2_2 vddl vss lo_inv wn=3 wp=6
-xda_n2 ga_n2_2 drv_rst_n lo_an2 vddl vss lo_drv
-xda_n3_b1 ga_n3 ga_n3_1 vddl vss lo_inv wn=1 wp=2
-xda_n3_b2 ga_n3_1 ga_n3_2 vddl vss lo_inv wn=3 wp=6
-xda_n3 ga_n3_2 drv_rst_n lo_an3 vddl vss lo_drv
-xdb_p0_b1 gb_p0 gb_p0_1 vddl vss lo_inv wn=1 wp=2
-xdb_p0_b2 gb_p0_1 gb_p0_2 vddl vss lo_inv wn=3 wp=6
-xdb_p0 gb_p0_2 drv_rst_n lo_bp0 vddl vss lo_drv
-xdb_p1_b1 gb_p1 gb_p1_1 vddl vss lo_inv wn=1 wp=2
-xdb_p1_b2 gb_p1_1 gb_p1_2 vddl vss lo_inv wn=3 wp=6
-xdb_p1 gb_p1_2 drv_rst_n lo_bp1 vddl vss lo_drv
-xdb_p2_b1 gb_p2 gb_p2_1 vddl vss lo_inv wn=1 wp=2
-xdb_p2_b2 gb_p2_1 gb_p2_2 vddl vss lo_inv wn=3 wp=6
-xdb_p2 gb_p2_2 drv_rst_n lo_bp2 vddl vss lo_drv
-xdb_p3_b1 gb_p3 gb_p3_1 vddl vss lo_inv wn=1 wp=2
-xdb_p3_b2 gb_p3_1 gb_p3_2 vddl vss lo_inv wn=3 wp=6
-xdb_p3 gb_p3_2 drv_rst_n lo_bp3 vddl vss lo_drv
-xdb_n0_b1 gb_n0 gb_n0_1 vddl vss lo_inv wn=1 wp=2
-xdb_n0_b2 gb_n0_1 gb_n0_2 vddl vss lo_inv wn=3 wp=6
-xdb_n0 gb_n0_2 drv_rst_n lo_bn0 vddl vss lo_drv
-xdb_n1_b1 gb_n1 gb_n1_1 vddl vss lo_inv wn=1 wp=2
-xdb_n1_b2 gb_n1_1 gb_n1_2 vddl vss lo_inv wn=3 wp=6
-xdb_n1 gb_n1_2 drv_rst_n lo_bn1 vddl vss lo_drv
-xdb_n2_b1 gb_n2 gb_n2_1 vddl vss lo_inv wn=1 wp=2
-xdb_n2_b2 gb_n2_1 gb_n2_2 vddl vss lo_inv wn=3 wp=6
-xdb_n2 gb_n2_2 drv_rst_n lo_bn2 vddl vss lo_drv
-xdb_n3_b1 gb_n3 gb_n3_1 vddl vss lo_inv wn=1 wp=2
-xdb_n3_b2 gb_n3_1 gb_n3_2 vddl vss lo_inv wn=3 wp=6
-xdb_n3 gb_n3_2 drv_rst_n lo_bn3 vddl vss lo_drv
+xda_p0_b1 ga_p0 ga_p0_1 vddl vss lo_inv wn=1 wp=2 $ taper, first stage
+xda_p0_b2 ga_p0_1 ga_p0_2 vddl vss lo_inv wn=3 wp=6 $ taper, drives the driver
+xda_p0 ga_p0_2 drv_rst_n lo_ap0 vddl vss lo_drv $ two 28 um mixer gates
+xda_p1_b1 ga_p1 ga_p1_1 vddl vss lo_inv wn=1 wp=2 $ taper, first stage
+xda_p1_b2 ga_p1_1 ga_p1_2 vddl vss lo_inv wn=3 wp=6 $ taper, drives the driver
+xda_p1 ga_p1_2 drv_rst_n lo_ap1 vddl vss lo_drv $ two 28 um mixer gates
+xda_p2_b1 ga_p2 ga_p2_1 vddl vss lo_inv wn=1 wp=2 $ taper, first stage
+xda_p2_b2 ga_p2_1 ga_p2_2 vddl vss lo_inv wn=3 wp=6 $ taper, drives the driver
+xda_p2 ga_p2_2 drv_rst_n lo_ap2 vddl vss lo_drv $ two 28 um mixer gates
+xda_p3_b1 ga_p3 ga_p3_1 vddl vss lo_inv wn=1 wp=2 $ taper, first stage
+xda_p3_b2 ga_p3_1 ga_p3_2 vddl vss lo_inv wn=3 wp=6 $ taper, drives the driver
+xda_p3 ga_p3_2 drv_rst_n lo_ap3 vddl vss lo_drv $ two 28 um mixer gates
+xda_n0_b1 ga_n0 ga_n0_1 vddl vss lo_inv wn=1 wp=2 $ taper, first stage
+xda_n0_b2 ga_n0_1 ga_n0_2 vddl vss lo_inv wn=3 wp=6 $ taper, drives the driver
+xda_n0 ga_n0_2 drv_rst_n lo_an0 vddl vss lo_drv $ two 28 um mixer gates
+xda_n1_b1 ga_n1 ga_n1_1 vddl vss lo_inv wn=1 wp=2 $ taper, first stage
+xda_n1_b2 ga_n1_1 ga_n1_2 vddl vss lo_inv wn=3 wp=6 $ taper, drives the driver
+xda_n1 ga_n1_2 drv_rst_n lo_an1 vddl vss lo_drv $ two 28 um mixer gates
+xda_n2_b1 ga_n2 ga_n2_1 vddl vss lo_inv wn=1 wp=2 $ taper, first stage
+xda_n2_b2 ga_n2_1 ga_n2_2 vddl vss lo_inv wn=3 wp=6 $ taper, drives the driver
+xda_n2 ga_n2_2 drv_rst_n lo_an2 vddl vss lo_drv $ two 28 um mixer gates
+xda_n3_b1 ga_n3 ga_n3_1 vddl vss lo_inv wn=1 wp=2 $ taper, first stage
+xda_n3_b2 ga_n3_1 ga_n3_2 vddl vss lo_inv wn=3 wp=6 $ taper, drives the driver
+xda_n3 ga_n3_2 drv_rst_n lo_an3 vddl vss lo_drv $ two 28 um mixer gates
+xdb_p0_b1 gb_p0 gb_p0_1 vddl vss lo_inv wn=1 wp=2 $ taper, first stage
+xdb_p0_b2 gb_p0_1 gb_p0_2 vddl vss lo_inv wn=3 wp=6 $ taper, drives the driver
+xdb_p0 gb_p0_2 drv_rst_n lo_bp0 vddl vss lo_drv $ two 28 um mixer gates
+xdb_p1_b1 gb_p1 gb_p1_1 vddl vss lo_inv wn=1 wp=2 $ taper, first stage
+xdb_p1_b2 gb_p1_1 gb_p1_2 vddl vss lo_inv wn=3 wp=6 $ taper, drives the driver
+xdb_p1 gb_p1_2 drv_rst_n lo_bp1 vddl vss lo_drv $ two 28 um mixer gates
+xdb_p2_b1 gb_p2 gb_p2_1 vddl vss lo_inv wn=1 wp=2 $ taper, first stage
+xdb_p2_b2 gb_p2_1 gb_p2_2 vddl vss lo_inv wn=3 wp=6 $ taper, drives the driver
+xdb_p2 gb_p2_2 drv_rst_n lo_bp2 vddl vss lo_drv $ two 28 um mixer gates
+xdb_p3_b1 gb_p3 gb_p3_1 vddl vss lo_inv wn=1 wp=2 $ taper, first stage
+xdb_p3_b2 gb_p3_1 gb_p3_2 vddl vss lo_inv wn=3 wp=6 $ taper, drives the driver
+xdb_p3 gb_p3_2 drv_rst_n lo_bp3 vddl vss lo_drv $ two 28 um mixer gates
+xdb_n0_b1 gb_n0 gb_n0_1 vddl vss lo_inv wn=1 wp=2 $ taper, first stage
+xdb_n0_b2 gb_n0_1 gb_n0_2 vddl vss lo_inv wn=3 wp=6 $ taper, drives the driver
+xdb_n0 gb_n0_2 drv_rst_n lo_bn0 vddl vss lo_drv $ two 28 um mixer gates
+xdb_n1_b1 gb_n1 gb_n1_1 vddl vss lo_inv wn=1 wp=2 $ taper, first stage
+xdb_n1_b2 gb_n1_1 gb_n1_2 vddl vss lo_inv wn=3 wp=6 $ taper, drives the driver
+xdb_n1 gb_n1_2 drv_rst_n lo_bn1 vddl vss lo_drv $ two 28 um mixer gates
+xdb_n2_b1 gb_n2 gb_n2_1 vddl vss lo_inv wn=1 wp=2 $ taper, first stage
+xdb_n2_b2 gb_n2_1 gb_n2_2 vddl vss lo_inv wn=3 wp=6 $ taper, drives the driver
+xdb_n2 gb_n2_2 drv_rst_n lo_bn2 vddl vss lo_drv $ two 28 um mixer gates
+xdb_n3_b1 gb_n3 gb_n3_1 vddl vss lo_inv wn=1 wp=2 $ taper, first stage
+xdb_n3_b2 gb_n3_1 gb_n3_2 vddl vss lo_inv wn=3 wp=6 $ taper, drives the driver
+xdb_n3 gb_n3_2 drv_rst_n lo_bn3 vddl vss lo_drv $ two 28 um mixer gates
 
 * resample pulse gates and drivers
 * The resample path is the antenna path at twice the width, for twice the load.
-xgr0 sr er jr1_n jr0_n gr0 vddl vss lo_nand4 wn=6 wp=8
-xgr1 sr er jr1_n jr0 gr1 vddl vss lo_nand4 wn=6 wp=8
-xgr2 sr er jr1 jr0 gr2 vddl vss lo_nand4 wn=6 wp=8
-xgr3 sr er jr1 jr0_n gr3 vddl vss lo_nand4 wn=6 wp=8
-xdr0_b1 gr0 gr0_1 vddl vss lo_inv wn=3 wp=6
-xdr0_b2 gr0_1 gr0_2 vddl vss lo_inv wn=10 wp=20
-xdr0 gr0_2 drv_rst_n rs0 vddl vss lo_drv wn=24 wp=48
-xdr1_b1 gr1 gr1_1 vddl vss lo_inv wn=3 wp=6
-xdr1_b2 gr1_1 gr1_2 vddl vss lo_inv wn=10 wp=20
-xdr1 gr1_2 drv_rst_n rs1 vddl vss lo_drv wn=24 wp=48
-xdr2_b1 gr2 gr2_1 vddl vss lo_inv wn=3 wp=6
-xdr2_b2 gr2_1 gr2_2 vddl vss lo_inv wn=10 wp=20
-xdr2 gr2_2 drv_rst_n rs2 vddl vss lo_drv wn=24 wp=48
-xdr3_b1 gr3 gr3_1 vddl vss lo_inv wn=3 wp=6
-xdr3_b2 gr3_1 gr3_2 vddl vss lo_inv wn=10 wp=20
-xdr3 gr3_2 drv_rst_n rs3 vddl vss lo_drv wn=24 wp=48
+xgr0 sr er jr1_n jr0_n gr0 vddl vss lo_nand4 wn=6 wp=8 $ larger than the antenna gate, for twice the load
+xgr1 sr er jr1_n jr0 gr1 vddl vss lo_nand4 wn=6 wp=8 $ larger than the antenna gate, for twice the load
+xgr2 sr er jr1 jr0 gr2 vddl vss lo_nand4 wn=6 wp=8 $ larger than the antenna gate, for twice the load
+xgr3 sr er jr1 jr0_n gr3 vddl vss lo_nand4 wn=6 wp=8 $ larger than the antenna gate, for twice the load
+xdr0_b1 gr0 gr0_1 vddl vss lo_inv wn=3 wp=6 $ taper, first stage
+xdr0_b2 gr0_1 gr0_2 vddl vss lo_inv wn=10 wp=20 $ taper, drives the driver
+xdr0 gr0_2 drv_rst_n rs0 vddl vss lo_drv wn=24 wp=48 $ four 32 um resample gates
+xdr1_b1 gr1 gr1_1 vddl vss lo_inv wn=3 wp=6 $ taper, first stage
+xdr1_b2 gr1_1 gr1_2 vddl vss lo_inv wn=10 wp=20 $ taper, drives the driver
+xdr1 gr1_2 drv_rst_n rs1 vddl vss lo_drv wn=24 wp=48 $ four 32 um resample gates
+xdr2_b1 gr2 gr2_1 vddl vss lo_inv wn=3 wp=6 $ taper, first stage
+xdr2_b2 gr2_1 gr2_2 vddl vss lo_inv wn=10 wp=20 $ taper, drives the driver
+xdr2 gr2_2 drv_rst_n rs2 vddl vss lo_drv wn=24 wp=48 $ four 32 um resample gates
+xdr3_b1 gr3 gr3_1 vddl vss lo_inv wn=3 wp=6 $ taper, first stage
+xdr3_b2 gr3_1 gr3_2 vddl vss lo_inv wn=10 wp=20 $ taper, drives the driver
+xdr3 gr3_2 drv_rst_n rs3 vddl vss lo_drv wn=24 wp=48 $ four 32 um resample gates
 
 * amplifier reset, high until the release is synchronised
-xamp_rst rel_i_n amp_rst_i vddl vss lo_inv
-xamp_rbf amp_rst_i amp_rst vddl vss lo_inv wn=1 wp=2
+xamp_rst rel_i_n amp_rst_i vddl vss lo_inv $ amp_rst runs to the amplifier's reset switches
+xamp_rbf amp_rst_i amp_rst vddl vss lo_inv wn=1 wp=2 $ amp_rst runs to the amplifier's reset switches
 
 * power-down clamps
-xcl_ap0 lo_ap0 pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xcl_ap1 lo_ap1 pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xcl_ap2 lo_ap2 pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xcl_ap3 lo_ap3 pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xcl_an0 lo_an0 pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xcl_an1 lo_an1 pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xcl_an2 lo_an2 pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xcl_an3 lo_an3 pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xcl_bp0 lo_bp0 pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xcl_bp1 lo_bp1 pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xcl_bp2 lo_bp2 pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xcl_bp3 lo_bp3 pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xcl_bn0 lo_bn0 pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xcl_bn1 lo_bn1 pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xcl_bn2 lo_bn2 pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xcl_bn3 lo_bn3 pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xcl_rs0 rs0 pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xcl_rs1 rs1 pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xcl_rs2 rs2 pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xcl_rs3 rs3 pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xcl_ph1 cm_ph1 pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xcl_ph2 cm_ph2 pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xcl_rst amp_rst pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcl_ap0 lo_ap0 pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the gate low only
+xcl_ap1 lo_ap1 pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the gate low only
+xcl_ap2 lo_ap2 pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the gate low only
+xcl_ap3 lo_ap3 pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the gate low only
+xcl_an0 lo_an0 pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the gate low only
+xcl_an1 lo_an1 pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the gate low only
+xcl_an2 lo_an2 pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the gate low only
+xcl_an3 lo_an3 pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the gate low only
+xcl_bp0 lo_bp0 pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the gate low only
+xcl_bp1 lo_bp1 pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the gate low only
+xcl_bp2 lo_bp2 pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the gate low only
+xcl_bp3 lo_bp3 pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the gate low only
+xcl_bn0 lo_bn0 pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the gate low only
+xcl_bn1 lo_bn1 pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the gate low only
+xcl_bn2 lo_bn2 pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the gate low only
+xcl_bn3 lo_bn3 pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the gate low only
+xcl_rs0 rs0 pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the gate low only
+xcl_rs1 rs1 pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the gate low only
+xcl_rs2 rs2 pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the gate low only
+xcl_rs3 rs3 pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the gate low only
+xcl_ph1 cm_ph1 pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the gate low only
+xcl_ph2 cm_ph2 pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the gate low only
+xcl_rst amp_rst pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the gate low only
 
 * wire loads
 cw_ph0 ph0 vss 15f $ 75 um to both rotators and the resample tap
