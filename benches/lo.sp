@@ -5,11 +5,11 @@
 .param code_a=0 code_b=12
 
 * supply and controls
-* cnt_rst_n rises at 3.5 ns, half a cycle away from clk_i's edge, so the synchroniser never
-* samples it mid-edge.
+* cnt_rst_n rises at 3 ns, a quarter of a cycle or more from the edges of the generator's first
+* release flop (clk_q falling), so the synchroniser never samples it mid-edge.
 vsupply vdd 0 {vdd}
 vclk_en clk_en 0 {vdd}
-vcnt_rst_n cnt_rst_n 0 pwl(0 0 3.45n 0 3.55n {vdd})
+vcnt_rst_n cnt_rst_n 0 pwl(0 0 3n 0 3.1n {vdd})
 
 * quadrature clocks through 50 ohm, 40 ps 10-90 %
 vclk_ip sclk_ip 0 pulse(0 {vdd} 975p 50p 50p 450p 1n)

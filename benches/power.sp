@@ -6,7 +6,7 @@
 .param code_a=0 code_b=7 skew=1.75n
 .param on_a=1 on_b=1
 .param tone1=10m df1=10meg tone2=0 df2=30meg tone3=0 df3=50meg tone4=0 df4=70meg tone5=0 df5=90meg
-.param bias_start=1 bias_time=1 release_start=0 release_time=3.45n out_start=1 out_time=1
+.param bias_start=1 bias_time=1 release_start=0 release_time=3n out_start=1 out_time=1
 
 .option klu
 .tran 25p 60n 0 25p

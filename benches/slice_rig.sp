@@ -40,8 +40,8 @@ vcode_b2 code_b2 0 {vdd*(floor(code_b/4)-2*floor(code_b/8))}
 vcode_b3 code_b3 0 {vdd*(floor(code_b/8)-2*floor(code_b/16))}
 
 * Controls: each starts at its *_start level (0 or 1) and rises at its *_time
-* The decks release cnt_rst_n at 3.45 ns, half a cycle away from clk_i's edge, so that the
-* synchroniser never samples it mid-edge.
+* The decks release cnt_rst_n at 3 ns, a quarter of a cycle or more from the edges of the LO
+* generator's first release flop (clk_q falling), so that the synchroniser never samples it mid-edge.
 vbias_en bias_en 0 pulse({vdd*bias_start} {vdd} {bias_time} 100p 100p 1 2)
 vclk_en clk_en 0 pulse({vdd*bias_start} {vdd} {bias_time} 100p 100p 1 2)
 vcnt_rst_n cnt_rst_n 0 pulse({vdd*release_start} {vdd} {release_time} 100p 100p 1 2)

@@ -7,7 +7,7 @@
 .param code_a=0 code_b={code} skew={code*0.25n}
 .param on_a=1 on_b=0
 .param tone1=10m df1=10meg tone2=10m df2=40meg tone3=0 df3=20meg tone4=0 df4=30meg tone5=0 df5=50meg
-.param bias_start=1 bias_time=1 release_start=0 release_time=3.45n out_start=1 out_time=1
+.param bias_start=1 bias_time=1 release_start=0 release_time=3n out_start=1 out_time=1
 
 .option klu
 

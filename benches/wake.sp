@@ -9,7 +9,7 @@
 
 * Wake request at 10 ns; synchroniser 2, N_BIAS 5 and N_SETTLE 3 cycles of the 125 MHz control clock.
 * cnt_rst_n is placed half a cycle away from clk_i's edge.
-.param bias_start=0 bias_time=26n release_start=0 release_time=66.45n out_start=0 out_time=90n
+.param bias_start=0 bias_time=26n release_start=0 release_time=66n out_start=0 out_time=90n
 
 .option klu
 

@@ -21,16 +21,36 @@ xpa y a mid vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} 
 xpb mid b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
 .ends
 
-* y = not(a1 b1 + a2 b2); the b inputs sit next to the output
-.subckt lo_aoi22 a1 b1 a2 b2 y vdd vss wn=0.84 wp=1.68
-xn1b y b1 m1 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
-xn1a m1 a1 vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
-xn2b y b2 m2 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
-xn2a m2 a2 vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
-xp1a top a1 vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
-xp1b top b1 vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
-xp2a y a2 top vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
-xp2b y b2 top vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+* inverting 2:1 multiplexer, y = not(s ? d1 : d0), for the first rotator stage
+* Built from two clocked inverters with each enable pair next to the output and each data pair
+* next to the rails, so an idle branch is cut off from the output whatever its data does. In the
+* first stage the idle phase lags the selected one by a quarter for q0 = 0 and leads it for
+* q0 = 1; with the data next to the output the idle branch's inner nodes reached the output and
+* put odd codes 27 to 29 ps off the even ones at ss_cold.
+.subckt lo_mux2s d0 d1 s s_n y vdd vss wn=0.84 wp=1.68
+xn0e y s_n n0 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
+xn0d n0 d0 vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
+xp0e y s p0 vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+xp0d p0 d0 vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+xn1e y s n1 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
+xn1d n1 d1 vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
+xp1e y s_n p1 vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+xp1d p1 d1 vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+.ends
+
+* inverting 2:1 multiplexer, y = not(s ? d1 : d0), for the second rotator stage and its copies
+* Each data transistor sits next to the output, its inner node held at the rail by its enable, so
+* the gate is faster and draws less than lo_mux2s. Here the idle input is always the selected
+* one's complement, so the two select states see the same idle branch.
+.subckt lo_mux2i d0 d1 s s_n y vdd vss wn=0.84 wp=1.68
+xn0d y d0 n0 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
+xn0e n0 s_n vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
+xp0d y d0 p0 vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+xp0e p0 s vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+xn1d y d1 n1 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
+xn1e n1 s vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
+xp1d y d1 p1 vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+xp1e p1 s_n vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
 .ends
 
 * pulse gate: the phases sit next to the output, the window bits at the bottom
@@ -112,15 +132,13 @@ xbuf1 e3 ph1 vddl vss lo_inv wn=4 wp=8 $ five rotator inputs and a late inverter
 xbuf2 e0 ph2 vddl vss lo_inv wn=4 wp=8 $ five rotator inputs and a late inverter
 xbuf3 e1 ph3 vddl vss lo_inv wn=4 wp=8 $ five rotator inputs and a late inverter
 
-* late taps, two inverters behind each phase, for the resample start
-xlate0a ph0 lt0_n vddl vss lo_inv wn=1 wp=2 $ light load on the phase buffer
-xlate0 lt0_n lt0 vddl vss lo_inv wn=1.5 wp=3 $ one resample rotator input
-xlate1a ph1 lt1_n vddl vss lo_inv wn=1 wp=2 $ light load on the phase buffer
-xlate1 lt1_n lt1 vddl vss lo_inv wn=1.5 wp=3 $ one resample rotator input
-xlate2a ph2 lt2_n vddl vss lo_inv wn=1 wp=2 $ light load on the phase buffer
-xlate2 lt2_n lt2 vddl vss lo_inv wn=1.5 wp=3 $ one resample rotator input
-xlate3a ph3 lt3_n vddl vss lo_inv wn=1 wp=2 $ light load on the phase buffer
-xlate3 lt3_n lt3 vddl vss lo_inv wn=1.5 wp=3 $ one resample rotator input
+* late taps, one inverter behind the opposite phase, for the resample start
+* Only lt3 (/Q late) is used; lt2 loads the idle input beside it, and lt0 and lt1 are there so
+* that every phase buffer drives one late-tap inverter.
+xlate0 ph2 lt0 vddl vss lo_inv wn=1.5 wp=3 $ same as xlate3, a phase buffer load; output unused
+xlate1 ph3 lt1 vddl vss lo_inv wn=1.5 wp=3 $ same as xlate3, a phase buffer load; output unused
+xlate2 ph0 lt2 vddl vss lo_inv wn=1.5 wp=3 $ same as xlate3, the idle resample input
+xlate3 ph1 lt3 vddl vss lo_inv wn=1.5 wp=3 $ one resample rotator input
 
 * reset input and code capture
 xrst_in cnt_rst_n rst vddl vss lo_inv $ static, minimum
@@ -142,60 +160,71 @@ xlat_b0 qb0_in qb0_n qb0 rst rst_n vddl vss lo_latch wn=2 $ select lines of the 
 xlat_b1 qb1_in qb1_n qb1 rst rst_n vddl vss lo_latch wn=2 $ select lines of the rotator
 
 * release chain
-* The counter release is synchronised on /I and handed to Q three quarters of a cycle later. The
-* rings' clocks run about two stages behind the phase buffers, so a ring whose clock is I or /Q
-* (q = 1 or 0) takes the release from rel_i and one on Q or /I (q = 2 or 3) from rel_q, and the
-* resample ring from rel_i; each then sees it at least a quarter of a cycle from its own edges.
+* The counter release passes a first flop on /Q, is synchronised on /I (rel_i) and handed on I
+* half a cycle later (rel_h). A ring's clock runs 0.25 to 0.4 of a cycle behind its ending phase
+* (tt to ss_cold), so a ring on I or /Q (q = 1 or 0) and the resample ring take rel_i, and a ring
+* on Q or /I (q = 2 or 3) takes rel_h; each then sees its release a third of a cycle or more from
+* its own edges at every corner.
 * These flops run from the early taps, so the phase buffers carry no flop clocks. Each early
-* tap carries two flop clocks: the I pair clocks both synchronising flops, the Q pair the hand-off
-* flop and a dummy flop's clock gates.
-xsync1 rst_n sync1 sync1_n e2 e0 vddl vss lo_dff $ release chain, timing set by the early taps
+* tap pair carries two flop clocks: the I pair clocks the synchronising and hand-off flops, the
+* Q pair the first flop and a dummy flop's clock gates.
+xsync1 rst_n sync1 sync1_n e3 e1 vddl vss lo_dff $ release chain, timing set by the early taps
 xsync2 sync1 rel_i rel_i_n e2 e0 vddl vss lo_dff $ release chain, timing set by the early taps
-xhand rel_i rel_q rel_q_n e1 e3 vddl vss lo_dff $ release chain, timing set by the early taps
+xhand rel_i rel_h rel_h_n e0 e2 vddl vss lo_dff $ release chain, timing set by the early taps
 xdum1 vss vss e1 e3 vddl vss lo_tg $ one flop clock load on the Q pair
 xdum2 vss vss e3 e1 vddl vss lo_tg $ one flop clock load on the Q pair
 xdum3 vss vss e1 e3 vddl vss lo_tg wn=0.84 wp=1.68 $ one flop clock load on the Q pair
 xdum4 vss vss e3 e1 vddl vss lo_tg $ one flop clock load on the Q pair
 
-* antenna A phase rotator, two stages of AOI22
+* antenna A phase rotator, two stages of inverting multiplexers
 * Stage one turns by q0 and stage two by 2 q1, so sa, eba, sba and ea are phases q, q+1, q+2, q-1.
-* Every phase buffer sees one selected and one idle input here whatever the code.
-xra10 qa0_n ph0 qa0 ph1 ra10 vddl vss lo_aoi22 wn=1.5 wp=3 $ two second-stage inputs and a clock-copy input
-xra11 qa0_n ph1 qa0 ph2 ra11 vddl vss lo_aoi22 wn=1.5 wp=3 $ two second-stage inputs and a clock-copy input
-xra12 qa0_n ph2 qa0 ph3 ra12 vddl vss lo_aoi22 wn=1.5 wp=3 $ two second-stage inputs and a clock-copy input
-xra13 qa0_n ph3 qa0 ph0 ra13 vddl vss lo_aoi22 wn=1.5 wp=3 $ two second-stage inputs and a clock-copy input
-xra20 qa1_n ra10 qa1 ra12 sa vddl vss lo_aoi22 wn=2 wp=4 $ four pulse gates
-xra21 qa1_n ra11 qa1 ra13 eba vddl vss lo_aoi22 wn=2 wp=4 $ four pulse gates
-xra22 qa1_n ra12 qa1 ra10 sba vddl vss lo_aoi22 wn=2 wp=4 $ four pulse gates
-xra23 qa1_n ra13 qa1 ra11 ea vddl vss lo_aoi22 wn=2 wp=4 $ four pulse gates
+* Every phase buffer sees one selected and one idle input here whatever the code, and every phase
+* passes the same two gates in the same transistor positions for every code. PMOS three times the
+* NMOS keeps the duty cycle at ss_cold, where the series PMOS pair is the slow edge.
+* The odd first-stage nodes also carry the ring-clock copy; S and S-bar always come from the even
+* nodes and E and E-bar from the odd ones, so the load difference is the same for every code.
+xra10 ph0 ph1 qa0 qa0_n ra10 vddl vss lo_mux2s wn=1.2 wp=3.6 $ two second-stage inputs and, on odd nodes, a clock copy
+xra11 ph1 ph2 qa0 qa0_n ra11 vddl vss lo_mux2s wn=1.2 wp=3.6 $ two second-stage inputs and, on odd nodes, a clock copy
+xra12 ph2 ph3 qa0 qa0_n ra12 vddl vss lo_mux2s wn=1.2 wp=3.6 $ two second-stage inputs and, on odd nodes, a clock copy
+xra13 ph3 ph0 qa0 qa0_n ra13 vddl vss lo_mux2s wn=1.2 wp=3.6 $ two second-stage inputs and, on odd nodes, a clock copy
+xra20 ra10 ra12 qa1 qa1_n sa vddl vss lo_mux2i wn=1.5 wp=4.5 $ four pulse gates of 1.5 um inputs
+xra21 ra11 ra13 qa1 qa1_n eba vddl vss lo_mux2i wn=1.5 wp=4.5 $ four pulse gates of 1.5 um inputs
+xra22 ra12 ra10 qa1 qa1_n sba vddl vss lo_mux2i wn=1.5 wp=4.5 $ four pulse gates of 1.5 um inputs
+xra23 ra13 ra11 qa1 qa1_n ea vddl vss lo_mux2i wn=1.5 wp=4.5 $ four pulse gates of 1.5 um inputs
 
 * antenna B phase rotator
-xrb10 qb0_n ph0 qb0 ph1 rb10 vddl vss lo_aoi22 wn=1.5 wp=3 $ two second-stage inputs and a clock-copy input
-xrb11 qb0_n ph1 qb0 ph2 rb11 vddl vss lo_aoi22 wn=1.5 wp=3 $ two second-stage inputs and a clock-copy input
-xrb12 qb0_n ph2 qb0 ph3 rb12 vddl vss lo_aoi22 wn=1.5 wp=3 $ two second-stage inputs and a clock-copy input
-xrb13 qb0_n ph3 qb0 ph0 rb13 vddl vss lo_aoi22 wn=1.5 wp=3 $ two second-stage inputs and a clock-copy input
-xrb20 qb1_n rb10 qb1 rb12 sb vddl vss lo_aoi22 wn=2 wp=4 $ four pulse gates
-xrb21 qb1_n rb11 qb1 rb13 ebb vddl vss lo_aoi22 wn=2 wp=4 $ four pulse gates
-xrb22 qb1_n rb12 qb1 rb10 sbb vddl vss lo_aoi22 wn=2 wp=4 $ four pulse gates
-xrb23 qb1_n rb13 qb1 rb11 eb vddl vss lo_aoi22 wn=2 wp=4 $ four pulse gates
+xrb10 ph0 ph1 qb0 qb0_n rb10 vddl vss lo_mux2s wn=1.2 wp=3.6 $ two second-stage inputs and, on odd nodes, a clock copy
+xrb11 ph1 ph2 qb0 qb0_n rb11 vddl vss lo_mux2s wn=1.2 wp=3.6 $ two second-stage inputs and, on odd nodes, a clock copy
+xrb12 ph2 ph3 qb0 qb0_n rb12 vddl vss lo_mux2s wn=1.2 wp=3.6 $ two second-stage inputs and, on odd nodes, a clock copy
+xrb13 ph3 ph0 qb0 qb0_n rb13 vddl vss lo_mux2s wn=1.2 wp=3.6 $ two second-stage inputs and, on odd nodes, a clock copy
+xrb20 rb10 rb12 qb1 qb1_n sb vddl vss lo_mux2i wn=1.5 wp=4.5 $ four pulse gates of 1.5 um inputs
+xrb21 rb11 rb13 qb1 qb1_n ebb vddl vss lo_mux2i wn=1.5 wp=4.5 $ four pulse gates of 1.5 um inputs
+xrb22 rb12 rb10 qb1 qb1_n sbb vddl vss lo_mux2i wn=1.5 wp=4.5 $ four pulse gates of 1.5 um inputs
+xrb23 rb13 rb11 qb1 qb1_n eb vddl vss lo_mux2i wn=1.5 wp=4.5 $ four pulse gates of 1.5 um inputs
 
 * resample phases through a copy of the rotator, wider for the heavier load, its select tied
-* sr is /Q from the late taps and er is /I from the phase buffers. The resample pulse is the third
-* quarter less two inverter delays at its start, which is its guard against the end of a code-12
+* sr is /Q one inverter late and er is /I from the phase buffers, so the resample pulse is the
+* fourth quarter less one inverter delay at its start, its guard against the end of a code-12
 * negative pulse; at its end the antenna pulses start later than it ends, because their rotators
-* are slower than this lightly loaded copy. rs10 and rs13 are unused phases that keep the taps'
-* loads equal; rs13 also clocks the resample ring.
-xrs10 vss lt0 vddl lt1 rs10 vddl vss lo_aoi22 wn=2 wp=4 $ one second-stage input, as in the antenna rotators
-xrs12 vss lt2 vddl lt3 rs12 vddl vss lo_aoi22 wn=2 wp=4 $ one second-stage input, as in the antenna rotators
-xrs11 vss ph1 vddl ph2 rs11 vddl vss lo_aoi22 wn=2 wp=4 $ one second-stage input, as in the antenna rotators
-xrs13 vss ph3 vddl ph0 rs13 vddl vss lo_aoi22 wn=2 wp=4 $ one second-stage input, as in the antenna rotators
-xrs20 vss rs10 vddl rs12 sr vddl vss lo_aoi22 wn=6 wp=12 $ four resample gates
-xre20 vss rs13 vddl rs11 er vddl vss lo_aoi22 wn=6 wp=12 $ four resample gates
-* gate loads matching the ring-clock copy on each first-stage node of the antenna rotators
-xdum_rs11n vss rs11 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stands for a clock-copy input
-xdum_rs11p vddl rs11 vddl vddl sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ stands for a clock-copy input
+* are slower than this lightly loaded copy. rs13 is an unused phase on idle inputs.
+* xrs14 and xrs15 select the two phases that xrs11 and xrs13 leave idle, so that every phase buffer
+* drives one selected and one idle input here, as in each antenna rotator.
+xrs12 lt2 lt3 vddl vss rs12 vddl vss lo_mux2s wn=2 wp=6 $ one second-stage input, as in the antenna rotators
+xrs11 ph1 ph2 vddl vss rs11 vddl vss lo_mux2s wn=2 wp=6 $ one second-stage input, as in the antenna rotators
+xrs13 ph3 ph0 vddl vss rs13 vddl vss lo_mux2s wn=2 wp=6 $ one second-stage input, as in the antenna rotators
+xrs14 ph2 ph3 vddl vss rs14 vddl vss lo_mux2s wn=2 wp=6 $ balances the phase loads, as xrs11
+xrs15 ph0 ph1 vddl vss rs15 vddl vss lo_mux2s wn=2 wp=6 $ balances the phase loads, as xrs11
+xrs20 vss rs12 vddl vss sr vddl vss lo_mux2i wn=5 wp=15 $ four resample gates
+xre20 rs13 rs11 vddl vss er vddl vss lo_mux2i wn=5 wp=15 $ four resample gates
+* gate load on rs12 matching the ring-clock copy that rs11 carries, so sr and er see equal loads
 xdum_rs12n vss rs12 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stands for a clock-copy input
-xdum_rs12p vddl rs12 vddl vddl sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ stands for a clock-copy input
+xdum_rs12p vddl rs12 vddl vddl sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ stands for a clock-copy input
+* loads on the balancing outputs, one mux input each; lighter outputs made ph1 and ph3 3 ps faster
+* than ph0 and ph2 at ss_cold
+xdum_rs14n vss rs14 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a mux input's gate load
+xdum_rs14p vddl rs14 vddl vddl sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ a mux input's gate load
+xdum_rs15n vss rs15 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a mux input's gate load
+xdum_rs15p vddl rs15 vddl vddl sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ a mux input's gate load
 
 * cycle rings, two-bit Johnson counters (00, 01, 11, 10 for branches 0 to 3)
 * Each ring steps as its antenna's ending phase E rises and holds the window of the negative
@@ -204,15 +233,14 @@ xdum_rs12p vddl rs12 vddl vddl sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.1
 * pulses. Every window therefore changes three quarters of a cycle before the pulse it gates.
 * While rel is low each ring reloads its preset on every edge. The preset is branch -m, which
 * with the release edges above puts branch k in cycle k + m of the frame for every q.
-* The clocks come from a lightly loaded copy of the rotator's /E output (with a matching dummy on
-* the other two first-stage nodes, so that sa, ea, sba and eba all carry four pulse gates only).
+* The clocks come from a lightly loaded copy of the rotator's /E output, so that sa, ea, sba and
+* eba all carry four pulse gates only.
 * The ring steps one inverter after /E falls and the second register two inverters after /E
 * rises, so each window changes only after the pulses it ended have ended at their own gates.
-xcka qa1_n ra11 qa1 ra13 cka_x vddl vss lo_aoi22 wn=1.5 wp=3 $ two inverter inputs only
+xcka ra11 ra13 qa1 qa1_n cka_x vddl vss lo_mux2i wn=2 wp=6 $ two inverter inputs only
 xcka_i cka_x cka vddl vss lo_inv wn=2 wp=4 $ eight flop clocks and an inverter
 xcka_n cka cka_n vddl vss lo_inv wn=2 wp=4 $ eight flop clocks
-xckd_a qa1_n ra12 qa1 ra10 ckd_a vddl vss lo_aoi22 wn=1.5 wp=3 $ dummy, the clock copy load on the even nodes
-xrel_a rel_q rel_a qa1 qa1_n vddl vss lo_tg $ static release select, minimum
+xrel_a rel_h rel_a qa1 qa1_n vddl vss lo_tg $ static release select, minimum
 xrel_a2 rel_i rel_a qa1_n qa1 vddl vss lo_tg $ static release select, minimum
 xrel_an rel_a rel_a_n vddl vss lo_inv $ two pass gates
 xma2_n code_a2 ma0_n vddl vss lo_inv $ static preset logic, minimum
@@ -226,14 +254,13 @@ xda1_r ja0 da1 rel_a rel_a_n vddl vss lo_tg $ load or shift select, minimum
 xda1_p mxa da1 rel_a_n rel_a vddl vss lo_tg $ load or shift select, minimum
 xfa0 da0 ja0 ja0_n cka cka_n vddl vss lo_dff wn=2 wp=4 wm=1 ws=1.5 $ two pulse-gate window inputs and a register input
 xfa1 da1 ja1 ja1_n cka cka_n vddl vss lo_dff wn=2 wp=4 wm=1 ws=1.5 $ two pulse-gate window inputs and a register input
-xfpa0 ja1_n wpa0 wpa0_n cka_n cka vddl vss lo_dff wn=2 wp=4 wm=1 ws=1.5 $ four pulse-gate window inputs
+xfpa0 ja1 wpa0_n wpa0 cka_n cka vddl vss lo_dff wn=2 wp=4 wm=1 ws=1.5 $ four pulse-gate window inputs
 xfpa1 ja0 wpa1 wpa1_n cka_n cka vddl vss lo_dff wn=2 wp=4 wm=1 ws=1.5 $ four pulse-gate window inputs
 
-xckb qb1_n rb11 qb1 rb13 ckb_x vddl vss lo_aoi22 wn=1.5 wp=3 $ two inverter inputs only
+xckb rb11 rb13 qb1 qb1_n ckb_x vddl vss lo_mux2i wn=2 wp=6 $ two inverter inputs only
 xckb_i ckb_x ckb vddl vss lo_inv wn=2 wp=4 $ eight flop clocks and an inverter
 xckb_n ckb ckb_n vddl vss lo_inv wn=2 wp=4 $ eight flop clocks
-xckd_b qb1_n rb12 qb1 rb10 ckd_b vddl vss lo_aoi22 wn=1.5 wp=3 $ dummy, the clock copy load on the even nodes
-xrel_b rel_q rel_b qb1 qb1_n vddl vss lo_tg $ static release select, minimum
+xrel_b rel_h rel_b qb1 qb1_n vddl vss lo_tg $ static release select, minimum
 xrel_b2 rel_i rel_b qb1_n qb1 vddl vss lo_tg $ static release select, minimum
 xrel_bn rel_b rel_b_n vddl vss lo_inv $ two pass gates
 xmb2_n code_b2 mb0_n vddl vss lo_inv $ static preset logic, minimum
@@ -247,19 +274,21 @@ xdb1_r jb0 db1 rel_b rel_b_n vddl vss lo_tg $ load or shift select, minimum
 xdb1_p mxb db1 rel_b_n rel_b vddl vss lo_tg $ load or shift select, minimum
 xfb0 db0 jb0 jb0_n ckb ckb_n vddl vss lo_dff wn=2 wp=4 wm=1 ws=1.5 $ two pulse-gate window inputs and a register input
 xfb1 db1 jb1 jb1_n ckb ckb_n vddl vss lo_dff wn=2 wp=4 wm=1 ws=1.5 $ two pulse-gate window inputs and a register input
-xfpb0 jb1_n wpb0 wpb0_n ckb_n ckb vddl vss lo_dff wn=2 wp=4 wm=1 ws=1.5 $ four pulse-gate window inputs
+xfpb0 jb1 wpb0_n wpb0 ckb_n ckb vddl vss lo_dff wn=2 wp=4 wm=1 ws=1.5 $ four pulse-gate window inputs
 xfpb1 jb0 wpb1 wpb1_n ckb_n ckb vddl vss lo_dff wn=2 wp=4 wm=1 ws=1.5 $ four pulse-gate window inputs
 
 * resample ring, preset to branch 1 (m = 3)
 * It steps when er falls, right after a resample pulse, three quarters of a cycle before the next.
 * Its clock is then near clk_i's edge, so it takes the release from rel_i.
-xrck rs13 rck vddl vss lo_inv wn=2 wp=4 $ four flop clocks
+xrcp rs13 rs11 vddl vss rck_x vddl vss lo_mux2i wn=2 wp=6 $ a copy of er that carries one inverter only
+xrck rck_x rck vddl vss lo_inv wn=2 wp=4 $ four flop clocks and an inverter
+xrck_n rck rck_n vddl vss lo_inv wn=2 wp=4 $ four flop clocks
 xdr0_r jr1_n dr0 rel_i rel_i_n vddl vss lo_tg $ load or shift select, minimum
 xdr0_p vddl dr0 rel_i_n rel_i vddl vss lo_tg $ load or shift select, minimum
 xdr1_r jr0 dr1 rel_i rel_i_n vddl vss lo_tg $ load or shift select, minimum
 xdr1_p vss dr1 rel_i_n rel_i vddl vss lo_tg $ load or shift select, minimum
-xfr0 dr0 jr0 jr0_n rck rs13 vddl vss lo_dff wn=2 wp=4 wm=1 ws=1.5 $ resample windows and CMFB phases
-xfr1 dr1 jr1 jr1_n rck rs13 vddl vss lo_dff wn=2 wp=4 wm=1 ws=1.5 $ resample windows and CMFB phases
+xfr0 dr0 jr0 jr0_n rck rck_n vddl vss lo_dff wn=2 wp=4 wm=1 ws=1.5 $ resample windows and CMFB phases
+xfr1 dr1 jr1 jr1_n rck rck_n vddl vss lo_dff wn=2 wp=4 wm=1 ws=1.5 $ resample windows and CMFB phases
 
 * CMFB phases, the resample ring's states 1 and 3
 xcm1 jr1 jr0_n cm_ph1 vddl vss lo_nor2 wn=1 wp=4 $ two 1 um CMFB switches and a resample window
@@ -268,22 +297,22 @@ xcm2 jr1_n jr0 cm_ph2 vddl vss lo_nor2 wn=1 wp=4 $ two 1 um CMFB switches and a 
 * antenna pulse gates and drivers
 * The pulse gates stay small to keep the 1 GHz phase load low, so each drives a two-inverter
 * taper into its switch driver.
-xga_p0 sa ea wpa1_n wpa0_n ga_p0 vddl vss lo_nand4 $ small, to keep the 1 GHz phase load low
-xga_n0 sba eba ja1_n ja0_n ga_n0 vddl vss lo_nand4 $ small, to keep the 1 GHz phase load low
-xga_p1 sa ea wpa1_n wpa0 ga_p1 vddl vss lo_nand4 $ small, to keep the 1 GHz phase load low
-xga_n1 sba eba ja1_n ja0 ga_n1 vddl vss lo_nand4 $ small, to keep the 1 GHz phase load low
-xga_p2 sa ea wpa1 wpa0 ga_p2 vddl vss lo_nand4 $ small, to keep the 1 GHz phase load low
-xga_n2 sba eba ja1 ja0 ga_n2 vddl vss lo_nand4 $ small, to keep the 1 GHz phase load low
-xga_p3 sa ea wpa1 wpa0_n ga_p3 vddl vss lo_nand4 $ small, to keep the 1 GHz phase load low
-xga_n3 sba eba ja1 ja0_n ga_n3 vddl vss lo_nand4 $ small, to keep the 1 GHz phase load low
-xgb_p0 sb eb wpb1_n wpb0_n gb_p0 vddl vss lo_nand4 $ small, to keep the 1 GHz phase load low
-xgb_n0 sbb ebb jb1_n jb0_n gb_n0 vddl vss lo_nand4 $ small, to keep the 1 GHz phase load low
-xgb_p1 sb eb wpb1_n wpb0 gb_p1 vddl vss lo_nand4 $ small, to keep the 1 GHz phase load low
-xgb_n1 sbb ebb jb1_n jb0 gb_n1 vddl vss lo_nand4 $ small, to keep the 1 GHz phase load low
-xgb_p2 sb eb wpb1 wpb0 gb_p2 vddl vss lo_nand4 $ small, to keep the 1 GHz phase load low
-xgb_n2 sbb ebb jb1 jb0 gb_n2 vddl vss lo_nand4 $ small, to keep the 1 GHz phase load low
-xgb_p3 sb eb wpb1 wpb0_n gb_p3 vddl vss lo_nand4 $ small, to keep the 1 GHz phase load low
-xgb_n3 sbb ebb jb1 jb0_n gb_n3 vddl vss lo_nand4 $ small, to keep the 1 GHz phase load low
+xga_p0 sa ea wpa1_n wpa0_n ga_p0 vddl vss lo_nand4 wn=1.5 wp=2.5 $ drives a 1/2 um taper; small, to keep the 1 GHz phase load low
+xga_n0 sba eba ja1_n ja0_n ga_n0 vddl vss lo_nand4 wn=1.5 wp=2.5 $ drives a 1/2 um taper; small, to keep the 1 GHz phase load low
+xga_p1 sa ea wpa1_n wpa0 ga_p1 vddl vss lo_nand4 wn=1.5 wp=2.5 $ drives a 1/2 um taper; small, to keep the 1 GHz phase load low
+xga_n1 sba eba ja1_n ja0 ga_n1 vddl vss lo_nand4 wn=1.5 wp=2.5 $ drives a 1/2 um taper; small, to keep the 1 GHz phase load low
+xga_p2 sa ea wpa1 wpa0 ga_p2 vddl vss lo_nand4 wn=1.5 wp=2.5 $ drives a 1/2 um taper; small, to keep the 1 GHz phase load low
+xga_n2 sba eba ja1 ja0 ga_n2 vddl vss lo_nand4 wn=1.5 wp=2.5 $ drives a 1/2 um taper; small, to keep the 1 GHz phase load low
+xga_p3 sa ea wpa1 wpa0_n ga_p3 vddl vss lo_nand4 wn=1.5 wp=2.5 $ drives a 1/2 um taper; small, to keep the 1 GHz phase load low
+xga_n3 sba eba ja1 ja0_n ga_n3 vddl vss lo_nand4 wn=1.5 wp=2.5 $ drives a 1/2 um taper; small, to keep the 1 GHz phase load low
+xgb_p0 sb eb wpb1_n wpb0_n gb_p0 vddl vss lo_nand4 wn=1.5 wp=2.5 $ drives a 1/2 um taper; small, to keep the 1 GHz phase load low
+xgb_n0 sbb ebb jb1_n jb0_n gb_n0 vddl vss lo_nand4 wn=1.5 wp=2.5 $ drives a 1/2 um taper; small, to keep the 1 GHz phase load low
+xgb_p1 sb eb wpb1_n wpb0 gb_p1 vddl vss lo_nand4 wn=1.5 wp=2.5 $ drives a 1/2 um taper; small, to keep the 1 GHz phase load low
+xgb_n1 sbb ebb jb1_n jb0 gb_n1 vddl vss lo_nand4 wn=1.5 wp=2.5 $ drives a 1/2 um taper; small, to keep the 1 GHz phase load low
+xgb_p2 sb eb wpb1 wpb0 gb_p2 vddl vss lo_nand4 wn=1.5 wp=2.5 $ drives a 1/2 um taper; small, to keep the 1 GHz phase load low
+xgb_n2 sbb ebb jb1 jb0 gb_n2 vddl vss lo_nand4 wn=1.5 wp=2.5 $ drives a 1/2 um taper; small, to keep the 1 GHz phase load low
+xgb_p3 sb eb wpb1 wpb0_n gb_p3 vddl vss lo_nand4 wn=1.5 wp=2.5 $ drives a 1/2 um taper; small, to keep the 1 GHz phase load low
+xgb_n3 sbb ebb jb1 jb0_n gb_n3 vddl vss lo_nand4 wn=1.5 wp=2.5 $ drives a 1/2 um taper; small, to keep the 1 GHz phase load low
 
 * 12 um of PMOS takes two 28 um mixer gates to vdd inside a quarter at ss_cold.
 xrst_drv rel_i_n drv_rst_n vddl vss lo_inv wn=2 wp=4 $ twenty driver gates

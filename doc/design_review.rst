@@ -105,8 +105,8 @@ schematic runs named in the README's table of results.
      - Resample taps hung extra loads on two of the four phase buffers, moving their edges by about
        13 ps at ss_cold.
      - high
-     - Every phase buffer drives four rotator inputs and one late-tap inverter whatever the codes,
-       and no flop clock.
+     - Every phase buffer drives four rotator inputs, one selected and one idle input of the
+       resample copy, and one late-tap inverter whatever the codes, and no flop clock.
      - ``lo`` rows ``lo_edge_spread`` and ``lo_code_shift``; ``timing`` at codes 0 to 3.
    * - 13
      - The antenna pulses passed a multiplexer and the resample pulse did not, so at code 12 the
@@ -119,22 +119,22 @@ schematic runs named in the README's table of results.
    * - 14
      - A transient that starts with the counter released finds identical flops in identical states.
      - high
-     - Every transient starts with cnt_rst_n low and releases it at 3.45 ns.
+     - Every transient starts with cnt_rst_n low and releases it at 3 ns.
      - Every slice bench; ``lo`` slot errors.
    * - 15
      - Handing the release from I to Q leaves 250 ps for a flop at ss_cold.
      - medium
-     - The release is synchronised on /I and handed to Q, three quarters of a cycle later. Rings on
-       I or /Q take it from the first flop and rings on Q or /I from the second, each at least a
-       quarter of a cycle from its own (delayed) clock edges.
+     - The release passes a first flop on /Q, is synchronised on /I and handed on I half a cycle
+       later. Rings on I or /Q and the resample ring take it from the /I flop and rings on Q or /I
+       from the I flop, each a third of a cycle or more from its own (delayed) clock edges. (Handed
+       on Q, the q = 2 ring started a cycle late at ss_cold and, at code 2, at tt.)
      - ``lo`` slot errors at every corner over the code pairs (0, 12), (5, 10) and (11, 15),
-       which cover q = 0 to 3; ``timing`` at ss_cold. At ss_cold the generator still fails for
-       other causes, so that corner gives no figure yet.
+       which cover q = 0 to 3; ``whole_cycle_delay`` at codes 0 to 3 and 12.
    * - 16
      - A generator with every function of the plan needs about 700 transistors.
      - medium
      - Fewer transistors than the first cut's 760 as the target.
-     - Transistor count in doc/design_notes.md; the rebuilt generator has 956, so the target is
+     - Transistor count in doc/design_notes.md; the rebuilt generator has 952, so the target is
        still open (listed in signoff/pending).
    * - 17
      - Under mismatch the first cut lost its output in two of five samples at tt, from a runt

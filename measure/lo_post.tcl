@@ -4,7 +4,7 @@
 source [file join [file dirname [info script]] lo_timing.tcl]
 
 namespace eval lo_post {
-    # Judge from 10 ns on: the counter is released at 3.45 ns
+    # Judge from 10 ns on: the counter is released at 3 ns
     variable after 10e-9
     variable period 1e-9
 }

@@ -220,13 +220,14 @@ ring on Q or /I (q = 2 or 3) from a second one three quarters of a cycle later, 
 preset is then branch -m for every q, so it needs no logic on q. A first version synchronised on
 I and handed to /Q. It put the rings of q = 1 and 3 a cycle off, because their clocks run about
 two stages (250 to 350 ps) behind the phase buffers, so they saw the release on the same edge that
-set it. The chain now synchronises on /I and hands to Q, which leaves each ring a quarter of a
-cycle or more from its own edges at the three corners. The three flops run from the early taps,
+set it. A second version synchronised on /I and handed to Q; it still left the q = 2 ring too
+close to its release (see "Code 2 a cycle off" below), and the chain now hands on I. The three flops run from the early taps,
 with a dummy flop load on the Q pair, so the phase buffers carry no flop clocks. The lo bench
 covers q = 0 to 3 and the clamp with the code pairs (0, 12), (5, 10) and (11, 15).
 
-**Release on a clock edge.** The benches released cnt_rst_n at 3.0 ns, on clk_i's rising edge.
-They now release it at 3.45 ns, so that the synchroniser samples a settled level at every corner.
+**Release on a clock edge.** The benches released cnt_rst_n at 3.0 ns, on clk_i's rising edge,
+while the first release flop was clocked on I; they moved to 3.45 ns. With the first flop on /Q
+they release at 3 ns again, a quarter of a cycle or more from its edges.
 
 **Pins into the gated domain.** A pass gate fed from a code pin would forward-bias its p+ to
 n-well junction when vddl is off and power the gated domain from the pin. Every pin enters the
@@ -241,45 +242,89 @@ with the amplifier's 3.6 mW is over the specification's 13 mW. The pulse gates w
 gave no pulses. Its select lines came from minimum latch outputs, and the rotator's switching
 inputs coupled onto them. The code latches now drive them with 2 um inverters.
 
-**Still open at ss_cold.** The committed generator works at tt and ff_hot (no slot errors over
-the code pairs (0, 12), (5, 10) and (11, 15), every pulse at vdd, window margins above 500 ps,
-edge spread under 1.5 ps) but not at ss_cold. Three causes were found there with a scratch copy
-and the lo bench, after the sign-off run below had started, so none of them is in the committed
-netlist:
+**Dead at ss_cold, three causes.** The generator of the earlier sign-off run worked at tt and
+ff_hot but gave no usable pulses at ss_cold (lo bench: "lo_ap0 pulses fewer than twice"; slice
+benches: no tone). Three causes were found with a scratch copy and the lo bench at ss_cold:
 
-- The ring clocks come from an AOI22 copy whose rising edge is slow at ss_cold, so the clock
-  pair lost its duty cycle (high for 0.3 ns of 1 ns). The positive-window register then missed
-  edges and one branch's positive pulse moved into the next branch's slot. AOI22 gates with PMOS
-  three times the NMOS width in the rotators and the clock copies fixed this in the scratch copy:
-  every antenna pulse sat in its slot at ss_cold with 234 to 253 ps width and full peak.
-- The resample ring was clocked from the first rotator stage, one AOI22 ahead of er, so at ss_cold
-  it stepped inside the resample window and cut the pulse. In the scratch copy it takes its clock
-  from a lightly loaded copy of er instead.
-- Even so, /Q two inverters late and /I overlap by only about 120 ps at the ss_cold resample
-  gate, and the taper behind it cannot pass that: no resample pulse reaches 0.8 V. Taking /Q one
-  inverter late, or from the phase buffers, gives the overlap back at the cost of the resample
-  guard, which is already negative.
+- The ring clocks came from an AOI22 copy whose rising edge is slow at ss_cold, so the clock pair
+  lost its duty cycle (high for 0.3 ns of 1 ns), the positive-window register missed edges and a
+  branch's positive pulse moved into the next branch's slot. The rotator gates now have PMOS three
+  times the NMOS width (the series PMOS pair is the slow edge at ss_cold).
+- The resample ring was clocked from the first rotator stage, one gate ahead of er, so at ss_cold
+  it stepped inside the resample window and cut the pulse. It now takes its clock from a lightly
+  loaded copy of er and two inverters.
+- /Q two inverters late and /I overlapped by only about 120 ps at the ss_cold resample gate, and
+  the taper behind it could not pass that: no resample pulse reached 0.8 V. sr is now /Q one
+  inverter late, taken as the inverse of Q (lo bench at ss_cold: resample pulses 190 to 200 ps wide
+  at 0.8 V, peak 101 %).
 
-**Odd codes 60 to 75 ps off in the sign-off run.** The timing bench of the sign-off run read
-61 ps at code 1 and 73 ps at code 3 at tt (48 and 61 ps at ff_hot), against 0.0 and 0.03 ps at
-codes 0 and 12. The first rotator stage passes phase j through the AOI22's upper PMOS pair for
-q0 = 0 and phase j + 1 through its lower pair for q0 = 1, so the rising edge of an odd code's
-phases runs through a differently charged stack. The lo bench's slot check (100 ps tolerance) did
-not see it. The fix is a first stage whose two data inputs sit in identical positions, for example
-NAND2 pairs into a NAND2; it is not built yet.
+**Positive windows a branch off at q = 2, ss_cold.** With the three fixes the code pairs (0, 12)
+and (11, 15) were clean at ss_cold, but in (5, 10) antenna B lost lo_bp1 and pulsed lo_bp0 twice a
+frame. Its positive-window register sampled ja1_n, the ring flop's second output, which at ss_cold
+settled only 150 ps before the register's clock edge (the ring clock was high for 390 ps of the
+cycle). The register now samples ja1, one inverter earlier, and its two outputs swap roles.
 
-**Code 2 a cycle off at tt.** In the same run antenna B at code 2 read a whole-cycle delay error of
-993 ps at tt, while code 10 (the same q) had no slot error in the lo bench. The cause is not found
-yet.
+**Code 2 a cycle off at tt, code 10 a cycle off at ss_cold.** The earlier sign-off run read a
+993 ps whole-cycle error at code 2 at tt; at ss_cold the lo bench then put antenna B at code 10 a
+whole frame cycle late. Both have q = 2, whose ring took its release from a flop clocked on Q. That
+release arrived 0.1 to 0.3 of a cycle before the ring's own clock edge, so the ring took it on that
+edge or the next, depending on corner and code. The release now passes a first flop on /Q, is
+synchronised on /I (rel_i) and handed on I half a cycle later (rel_h); rings with q = 0 or 1 and
+the resample ring take rel_i and rings with q = 2 or 3 take rel_h, each a third of a cycle or more
+from its own edges. The first flop moved to the Q pair, so the benches release cnt_rst_n at 3 ns,
+a quarter of a cycle or more from its edges (at 3.45 ns it came 150 ps before one).
+
+**Odd codes off the even ones, twice.** The earlier sign-off run read 61 ps at code 1 and 73 ps
+at code 3 at tt. The AOI22 first stage passed phase j through its upper PMOS pair for q0 = 0 and
+phase j + 1 through its lower pair for q0 = 1. The rotators were rebuilt from inverting
+multiplexers (two clocked inverters, data next to the output); at tt the timing bench then read
+under 5 ps at every code, but at ss_cold 29 ps at code 1 and 27 ps at code 3. In the first stage the
+idle phase lags the selected one for q0 = 0 and leads it for q0 = 1, and with the data transistor
+next to the output the idle branch's inner node reached the output at a different moment in the
+two cases: the lo bench at ss_cold put the ends of odd-code pulses 25 to 30 ps before those of even
+codes. The first stage now has its enables next to the output (lo_mux2s), which cuts the idle branch
+off; pulse ends at codes 5 and 10 then differ by 0.6 ps at tt and 2.8 ps at ss_cold. The second
+stage, whose idle input is always the complement of the selected one, keeps the faster form
+(lo_mux2i): with both stages in the slower form the generator drew 0.7 mW more and its pulses came
+70 ps later.
+
+**Phase-buffer spread from tied selects.** The resample copy's first stage has its select tied, so
+its selected inputs (ph0 and ph2) loaded the I buffers more than the idle ones loaded Q: ph0 and
+ph2 were 5 ps slower than ph1 and ph3 at ss_cold (edge spread 6.9 ps against the 4 ps row). Two
+more tied multiplexers select ph1 and ph3 with the others idle, with gate loads on their outputs
+like the real ones; without those loads the spread was 4.1 ps, with them 2.4 to 2.9 ps.
+
+**Power over 13 mW again.** The PMOS-heavy rotators and the balancing multiplexers took the slice
+to 13.47 mW at tt (power bench). Smaller rotators (first stage 1.2/3.6 um, second stage
+1.5/4.5 um), pulse gates of 1.5/2.5 um, no dummy clock copy on the even first-stage nodes, and no
+first-stage copy for the unused late taps brought it to 12.72 mW; the balancing loads and the
+symmetric first stage then added back about 0.2 mW. A smaller resample gate and taper (4/6 and
+2/4 um) lost the resample pulse at ss_cold and was not kept; first and second stages of 1.2/3.0
+and 1.5/3.75 um saved only 0.12 mW and cut the ring clock's high time to 345 ps at ss_cold, and
+were not kept either.
+
+**Size.** The generator has 952 transistors, counted by expanding every gate subcircuit of
+circuits/lo_gen.sp, against the plan's target of fewer than 760: twenty two-inverter tapers
+(80), the positive-window registers (64), 23 power-down clamps, and the multiplexer copies that
+balance the phase loads (resample copy, balancing pair, ring-clock copies).
+
+**Positive and negative pulses not half a cycle apart.** The negative pulses end 27 ps (tt) to
+40 ps (ss_cold) later than half a cycle after the positive ones, for every code and both antennas.
+Their ending phase's first-stage node also drives the selected input of the ring-clock copy. No
+row judges this directly; a dummy copy on the other node would cost about 0.16 mW, which the power
+row cannot spare.
 
 **Resample guard, attempts.** The row asks for 20 ps at the 0.8 V switch threshold. (1) Tap
 offsets as planned (/Q one stage late, /I one stage early): -80 ps at tt, -70 ps at ff_hot.
 (2) A weak pull-up on the resample's starting phase: +10 ps at ff_hot but no resample pulse at tt
 and ss_cold. (3) Every ending phase from the early taps: +45 ps at tt and +34 ps at ff_hot, but
 antenna pulses of 130 to 150 ps that peaked at 85 to 92 % of vdd. (4) /Q two inverters late and /I
-from the phase buffers through a lighter copy (committed): -40 ps at tt and -31 ps at ff_hot. The
-cause is that a resample start and an antenna pulse end run through opposite edges of every stage,
-which differ by about 100 ps at tt. The row stays pending.
+from the phase buffers through a lighter copy: -40 ps at tt and -31 ps at ff_hot, and no resample
+pulse at ss_cold. (5) /Q one inverter late with the multiplexer rotators (committed): GUARD5. The
+resample pulse has to fit between the end of a code-12 negative pulse and the start of a code-0
+positive pulse, and both antenna pulses are wider than a quarter at 0.8 V; at ss_cold the resample
+path is relatively faster than the antenna paths and at ff_hot slower, so no single tap offset
+centres it at every corner. The row stays pending.
 
 ## Measurement
 
