@@ -165,12 +165,18 @@ xlat_b1 qb1_in qb1_n qb1 rst rst_n vddl vss lo_latch wn=2 $ select lines of the 
 * (tt to ss_cold), so a ring on I or /Q (q = 1 or 0) and the resample ring take rel_i, and a ring
 * on Q or /I (q = 2 or 3) takes rel_h; each then sees its release a third of a cycle or more from
 * its own edges at every corner.
+* rel_g is rel_i forced low while cnt_rst_n is low, so the amplifier's reset and the closed
+* switches start at once whatever state the flops power up in, and end only through the flops.
+* The rings keep the flop outputs, whose timing the margins above assume; a ring that powers up
+* released reloads its preset once the chain has flushed, before cnt_rst_n rises.
 * These flops run from the early taps, so the phase buffers carry no flop clocks. Each early
 * tap pair carries two flop clocks: the I pair clocks the synchronising and hand-off flops, the
 * Q pair the first flop and a dummy flop's clock gates.
 xsync1 rst_n sync1 sync1_n e3 e1 vddl vss lo_dff $ release chain, timing set by the early taps
 xsync2 sync1 rel_i rel_i_n e2 e0 vddl vss lo_dff $ release chain, timing set by the early taps
 xhand rel_i rel_h rel_h_n e0 e2 vddl vss lo_dff $ release chain, timing set by the early taps
+xrel_g rel_i_n rst rel_g vddl vss lo_nor2 $ static gate, one inverter input
+xrel_gn rel_g rel_g_n vddl vss lo_inv wn=1 wp=2 $ the driver-reset buffer and the amplifier reset
 xdum1 vss vss e1 e3 vddl vss lo_tg $ one flop clock load on the Q pair
 xdum2 vss vss e3 e1 vddl vss lo_tg $ one flop clock load on the Q pair
 xdum3 vss vss e1 e3 vddl vss lo_tg wn=0.84 wp=1.68 $ one flop clock load on the Q pair
@@ -315,7 +321,7 @@ xgb_p3 sb eb wpb1 wpb0_n gb_p3 vddl vss lo_nand4 wn=1.5 wp=2.5 $ drives a 1/2 um
 xgb_n3 sbb ebb jb1 jb0_n gb_n3 vddl vss lo_nand4 wn=1.5 wp=2.5 $ drives a 1/2 um taper; small, to keep the 1 GHz phase load low
 
 * 12 um of PMOS takes two 28 um mixer gates to vdd inside a quarter at ss_cold.
-xrst_drv rel_i_n drv_rst_n vddl vss lo_inv wn=2 wp=4 $ twenty driver gates
+xrst_drv rel_g_n drv_rst_n vddl vss lo_inv wn=2 wp=4 $ twenty driver gates
 xda_p0_b1 ga_p0 ga_p0_1 vddl vss lo_inv wn=1 wp=2 $ taper, first stage
 xda_p0_b2 ga_p0_1 ga_p0_2 vddl vss lo_inv wn=3 wp=6 $ taper, drives the driver
 xda_p0 ga_p0_2 drv_rst_n lo_ap0 vddl vss lo_drv $ two 28 um mixer gates
@@ -385,7 +391,7 @@ xdr3_b2 gr3_1 gr3_2 vddl vss lo_inv wn=10 wp=20 $ taper, drives the driver
 xdr3 gr3_2 drv_rst_n rs3 vddl vss lo_drv wn=24 wp=48 $ four 32 um resample gates
 
 * amplifier reset, high until the release is synchronised
-xamp_rst rel_i_n amp_rst_i vddl vss lo_inv $ amp_rst runs to the amplifier's reset switches
+xamp_rst rel_g_n amp_rst_i vddl vss lo_inv $ amp_rst runs to the amplifier's reset switches
 xamp_rbf amp_rst_i amp_rst vddl vss lo_inv wn=1 wp=2 $ amp_rst runs to the amplifier's reset switches
 
 * power-down clamps

@@ -120,7 +120,10 @@ schematic runs named in the README's table of results.
      - A transient that starts with the counter released finds identical flops in identical states.
      - high
      - Every transient starts with cnt_rst_n low and releases it at 3 ns.
-     - Every slice bench; ``lo`` slot errors.
+     - Every slice bench; ``lo`` slot errors. A sign-off run found decks at ss_cold that started
+       with the release flops set, which cut the amplifier's reset to 2.8 ns; the switch drivers'
+       and amplifier's resets are now forced while cnt_rst_n is low and released through the
+       flops (timing deck at ss_cold, code 3, by ``signoff sim``).
    * - 15
      - Handing the release from I to Q leaves 250 ps for a flop at ss_cold.
      - medium

@@ -314,6 +314,21 @@ Their ending phase's first-stage node also drives the selected input of the ring
 row judges this directly; a dummy copy on the other node would cost about 0.16 mW, which the power
 row cannot spare.
 
+**Amplifier reset cut short by the start state.** In a sign-off run at commit 6c2170d the timing
+bench at ss_cold and code 3 read a whole-cycle error of 299 ps. Its output common mode rose from
+0.90 V to 1.42 V over the first 15 ns and came back only by about 60 ns, so the fit window (20 to
+120 ns) held a settling tail. Saving more nodes in that deck under `signoff sim` showed amp_rst low
+at t = 0: the operating point had left the release flops with rel_i high, so the amplifier ran out
+of reset until the chain flushed (2 ns), and its held references (cm_held at 0.54 V instead of
+0.90 V) had only the remaining 2.8 ns of reset to recover. The same deck run by plain ngspice
+started with rel_i low and settled by 20 ns. Scanning the output common mode of every slice run of
+that sign-off run found the same start in 13 of its runs at ss_cold (combine, steer, timing and
+five mismatch samples), most of which still gave figures within their limits. The switch drivers'
+reset and the amplifier's reset now come from rel_g, rel_i forced low while cnt_rst_n is low, so
+both start at t = 0 and end through the flops; the same deck then kept amp_rst high from t = 0 and
+settled by 20 ns. A first version forced rel_i itself low, which also delayed the rings' release
+by two gates and put 116 pulses out of their slots at ss_cold; the rings keep the flop outputs.
+
 **Resample guard, attempts.** The row asks for 20 ps at the 0.8 V switch threshold. (1) Tap
 offsets as planned (/Q one stage late, /I one stage early): -80 ps at tt, -70 ps at ff_hot.
 (2) A weak pull-up on the resample's starting phase: +10 ps at ff_hot but no resample pulse at tt
