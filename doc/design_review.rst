@@ -137,7 +137,7 @@ schematic runs named in the README's table of results.
      - A generator with every function of the plan needs about 700 transistors.
      - medium
      - Fewer transistors than the first cut's 760 as the target.
-     - Transistor count in doc/design_notes.md; the rebuilt generator has 952, so the target is
+     - Transistor count in doc/design_notes.md; the rebuilt generator has 958, so the target is
        still open (listed in signoff/pending).
    * - 17
      - Under mismatch the first cut lost its output in two of five samples at tt, from a runt

@@ -140,7 +140,7 @@ about 80 minutes on 8 cores and ends with the verdict line.
 | Cell | File | Contents |
 |---|---|---|
 | sampler_array | circuits/sampler_array.sp | 2 x 4 commutating NMOS mixers onto 16 hold capacitors C_H (1 pF), 16 resampler switches, 8 resampling capacitors C_R (62.5 fF) to vss |
-| lo_gen | circuits/lo_gen.sp | clock input gates with enable, four phase buffers with early and late taps, a two-stage AOI22 phase rotator per antenna, code capture and clamp, release synchroniser, two-bit Johnson window rings, 16 antenna and 4 resample pulse gates with drivers, CMFB phases, amplifier reset, hvt power header and power-down clamps |
+| lo_gen | circuits/lo_gen.sp | clock input gates with enable, four phase buffers with early and late taps, a two-stage multiplexer phase rotator per antenna, code capture and clamp, release synchroniser and hand-off, two-bit Johnson window rings, 16 antenna and 4 resample pulse gates with drivers, CMFB phases, amplifier reset, hvt power header and power-down clamps |
 | sum_amp | circuits/sum_amp.sp | eight PMOS source followers onto summing capacitors C_S, fully differential folded-cascode OTA with C_F and DC feedback, switched-capacitor CMFB with preset, output clamp, power-down |
 | bias_gen | circuits/bias_gen.sp | constant-gm reference with start-up and enable, mirrors, output common-mode reference |
 | delay_slice | circuits/delay_slice.sp | top cell that only wires the four blocks |
@@ -171,20 +171,24 @@ moving sum places nulls at fc/4, fc/2 and 3fc/4, which cancels the aliases of th
 ### LO generator
 
 The four clock phases (I, Q, /I, /Q) are buffered at full width. Each antenna turns them with a
-two-stage AOI22 rotator set by code bits 1 and 0, so its starting phase S (phase q), ending phase
-E (phase q - 1) and their complements reach the pulse gates through the same two stages for
-every code. A positive pulse is S and E and the window of its branch, a negative pulse the
+two-stage rotator of inverting multiplexers set by code bits 1 and 0, so its starting phase S
+(phase q), ending phase E (phase q - 1) and their complements reach the pulse gates through the
+same two gates, in the same transistor positions, for every code. The first stage's multiplexers
+have their enables next to the output, so the idle phase never reaches it. A positive pulse is S and E and the window of its branch, a negative pulse the
 complements and the window, each formed only in its last gate. A two-bit Johnson ring per
 antenna steps on E and holds the window of the negative pulses; a second register takes the
 ring's next state when E falls and holds the window of the positive pulses, so every window
-changes three quarters of a cycle before the pulse it gates. The resample pulse is /Q from the
-late taps and /I from the early taps, through a copy of the rotator path with its select tied,
-so it sits in the third quarter narrowed by one stage at each end.
+changes three quarters of a cycle before the pulse it gates. The resample pulse is /Q one
+inverter late and /I from the phase buffers, through a copy of the rotator path with its select
+tied, so it sits in the last quarter, narrowed by one inverter at its start. Its ring is clocked
+by a copy of /I from that path.
 
 Codes are captured while cnt_rst_n is low. While cnt_rst_n is low and clk_en is high, every mixer
 and resampler switch is closed, C_F is shorted and the CMFB capacitors are preset, so the slice
 wakes from a known state however long it slept. The wake-up order is bias_en and clk_en, then
 cnt_rst_n after the bias has settled, then out_en. The LO generator resynchronises cnt_rst_n to
-clk_i, so branch k always fires in cycle k of the frame. With clk_en low every clock stops at its
+the clocks (a first flop on /Q, a synchroniser on /I, a hand-off on I half a cycle later; each
+ring takes whichever of the last two lies a third of a cycle or more from its own clock edge), so
+branch k always fires in cycle k of the frame. With clk_en low every clock stops at its
 first gate and every switch is open.
 

@@ -303,7 +303,7 @@ symmetric first stage then added back about 0.2 mW. A smaller resample gate and 
 and 1.5/3.75 um saved only 0.12 mW and cut the ring clock's high time to 345 ps at ss_cold, and
 were not kept either.
 
-**Size.** The generator has 952 transistors, counted by expanding every gate subcircuit of
+**Size.** The generator has 958 transistors, counted by expanding every gate subcircuit of
 circuits/lo_gen.sp, against the plan's target of fewer than 760: twenty two-inverter tapers
 (80), the positive-window registers (64), 23 power-down clamps, and the multiplexer copies that
 balance the phase loads (resample copy, balancing pair, ring-clock copies).
