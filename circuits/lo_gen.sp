@@ -163,8 +163,9 @@ xlat_b1 qb1_in qb1_n qb1 rst rst_n vddl vss lo_latch wn=2 $ select lines of the 
 * The counter release passes a first flop on /Q, is synchronised on /I (rel_i) and handed on I
 * half a cycle later (rel_h). A ring's clock runs 0.25 to 0.4 of a cycle behind its ending phase
 * (tt to ss_cold), so a ring on I or /Q (q = 1 or 0) and the resample ring take rel_i, and a ring
-* on Q or /I (q = 2 or 3) takes rel_h; each then sees its release a third of a cycle or more from
-* its own edges at every corner.
+* on Q or /I (q = 2 or 3) takes rel_h; each release flop changes a third of a cycle or more from
+* the edges of the rings that take it. The select pass gate and inverter behind it leave the q = 0
+* ring's shift input only about 200 ps before that ring's edge at ss_cold.
 * rel_g is rel_i forced low while cnt_rst_n is low, so the amplifier's reset and the closed
 * switches start at once whatever state the flops power up in, and end only through the flops.
 * The rings keep the flop outputs, whose timing the margins above assume; a ring that powers up

@@ -129,10 +129,13 @@ schematic runs named in the README's table of results.
      - medium
      - The release passes a first flop on /Q, is synchronised on /I and handed on I half a cycle
        later. Rings on I or /Q and the resample ring take it from the /I flop and rings on Q or /I
-       from the I flop, each a third of a cycle or more from its own (delayed) clock edges. (Handed
-       on Q, the q = 2 ring started a cycle late at ss_cold and, at code 2, at tt.)
+       from the I flop, each flop changing a third of a cycle or more from the rings' (delayed)
+       clock edges. (Handed on Q, the q = 2 ring started a cycle late at ss_cold and, at code 2,
+       at tt.) The select behind the flop leaves the q = 0 ring 200 ps at ss_cold, and in one
+       mismatch sample that ring started a cycle late; the two rows it misses are pending.
      - ``lo`` slot errors at every corner over the code pairs (0, 12), (5, 10) and (11, 15),
-       which cover q = 0 to 3; ``whole_cycle_delay`` at codes 0 to 3 and 12.
+       which cover q = 0 to 3; ``whole_cycle_delay`` at codes 0 to 3 and 12; their mismatch
+       rows (sample 1 at ss_cold misses both).
    * - 16
      - A generator with every function of the plan needs about 700 transistors.
      - medium

@@ -329,6 +329,20 @@ both start at t = 0 and end through the flops; the same deck then kept amp_rst h
 settled by 20 ns. A first version forced rel_i itself low, which also delayed the rings' release
 by two gates and put 116 pulses out of their slots at ss_cold; the rings keep the flop outputs.
 
+**A ring a cycle late in one mismatch sample (open).** The CI run at commit 0e7ea3d missed two
+mismatch rows, both in sample 1 at ss_cold: whole_cycle_delay_mismatch read 2996 ps at code 12
+and lo_slots_mismatch 77, all from antenna B at code 12 in the pair (0, 12) starting one frame
+cycle late. The other nine lo samples, the other 24 timing runs, and the same antenna and code in
+the pair (11, 15) of that sample were clean. A 12 ns lo deck of sample 1 with more nodes saved
+(`signoff sim`, ss_cold, two samples) showed rel_i rising at 4.80 ns, rel_b at 4.91 ns and the
+ring's shift input db1 settling at 5.11 ns, 200 ps before the ring clock's edge at 5.31 ns; in that
+sample the ring took the release only on the next edge. In the pair (11, 15) antenna A takes its
+release from rel_h, so rel_i carries one pass gate less and arrives earlier, which fits the pair
+dependence. With q = 0 the ring clock comes about 0.5 of a cycle after rel_i, and the pass-gate
+select and its inverter eat most of it at ss_cold. Not yet fixed; the candidates are a release
+select without the pass gate and inverter in its path, or a third release flop for q = 0 that
+changes half a cycle earlier.
+
 **Resample guard, attempts.** The row asks for 20 ps at the 0.8 V switch threshold. (1) Tap
 offsets as planned (/Q one stage late, /I one stage early): -80 ps at tt, -70 ps at ff_hot.
 (2) A weak pull-up on the resample's starting phase: +10 ps at ff_hot but no resample pulse at tt
