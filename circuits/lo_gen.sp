@@ -126,11 +126,12 @@ xin_in clk_in clk_en e0 vdd vss lo_nand2 wn=4 wp=4 $ drives a phase buffer, one 
 xin_qn clk_qn clk_en e1 vdd vss lo_nand2 wn=4 wp=4 $ drives a phase buffer, one resample input and flop clocks
 
 * phase buffers: ph0 to ph3 are I, Q, /I, /Q
-* Every buffer carries five rotator inputs and one late-tap inverter whatever the codes.
-xbuf0 e2 ph0 vddl vss lo_inv wn=4 wp=8 $ five rotator inputs and a late inverter
-xbuf1 e3 ph1 vddl vss lo_inv wn=4 wp=8 $ five rotator inputs and a late inverter
-xbuf2 e0 ph2 vddl vss lo_inv wn=4 wp=8 $ five rotator inputs and a late inverter
-xbuf3 e1 ph3 vddl vss lo_inv wn=4 wp=8 $ five rotator inputs and a late inverter
+* Every buffer carries four rotator inputs, two resample-copy inputs (one selected, one idle) and
+* one late-tap inverter whatever the codes.
+xbuf0 e2 ph0 vddl vss lo_inv wn=4 wp=8 $ four rotator inputs, two resample-copy inputs and a late inverter
+xbuf1 e3 ph1 vddl vss lo_inv wn=4 wp=8 $ four rotator inputs, two resample-copy inputs and a late inverter
+xbuf2 e0 ph2 vddl vss lo_inv wn=4 wp=8 $ four rotator inputs, two resample-copy inputs and a late inverter
+xbuf3 e1 ph3 vddl vss lo_inv wn=4 wp=8 $ four rotator inputs, two resample-copy inputs and a late inverter
 
 * late taps, one inverter behind the opposite phase, for the resample start
 * Only lt3 (/Q late) is used; lt2 loads the idle input beside it, and lt0 and lt1 are there so

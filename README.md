@@ -42,7 +42,7 @@ Commit 3e6c5c3, run verdict: SIGNOFF OPEN delay_sampler (lock pass, logic n/a, l
 | timing_error | timing.error_ps | at most 20 | 3.783 | ss_cold code=2 | ps | met |
 | timing_error_mismatch | timing.error_ps | at most 20 | 12.219 | ss_cold code=3 sample 3 | ps | met |
 | whole_cycle_delay | timing.group_error_ps | at most 250 | 59.617 | tt code=12 | ps | met |
-| whole_cycle_delay_mismatch | timing.group_error_ps | at most 250 | 2996.5 | ss_cold code=12 sample 1 | ps | pending: 2996 ps at ss_cold, code 12, mismatch sample 1 (CI run at commit 0e7ea3d; the other 24 samples 1.2 to 66 ps): antenna B's ring started a cycle late in that sample, the same slip that lo_slots_mismatch reads; cause not found yet |
+| whole_cycle_delay_mismatch | timing.group_error_ps | at most 250 | 2996.5 | ss_cold code=12 sample 1 | ps | pending: 2996 ps at ss_cold, code 12, mismatch sample 1 (CI run at commit 0e7ea3d; the other 24 samples 1.2 to 66 ps): antenna B's ring (q = 0) took its release a cycle late in that sample, the same slip that lo_slots_mismatch reads: the release select's pass gate and inverter leave its shift input only about 200 ps before its clock edge at ss_cold (doc/design_notes.md); not fixed yet |
 | alias_rejection | alias.rejection_db | at least 26 | 37.23 | tt | dB | met |
 | alias_rejection_mismatch | alias.rejection_db | at least 26 | 30.287 | ss_cold sample 3 | dB | met |
 | bandwidth | bw.bw_mhz | at least 50 | 57.74 | ss_cold | MHz | met |
@@ -66,7 +66,7 @@ Commit 3e6c5c3, run verdict: SIGNOFF OPEN delay_sampler (lock pass, logic n/a, l
 | lo_code_shift | lo.code_shift_ps | at most 3 | 0.87 | ss_cold | ps | met |
 | lo_resample_guard | lo.guard_ps | at least 20 | -23.4 | ff_hot | ps | pending: -6.0 ps at tt, -6.3 ps at ss_cold and -23.4 ps at ff_hot (sign-off run at commit 6c2170d): the resample pulse overlaps the end of a code-12 negative pulse or the start of a code-0 positive pulse at 0.8 V, both antenna pulses being wider than a quarter there; five attempts recorded in doc/design_notes.md |
 | lo_slots | lo.slot_errors | at most 0 | 0 | tt |  | met |
-| lo_slots_mismatch | lo.slot_errors | at most 0 | 77 | ss_cold sample 1 |  | pending: 77 at ss_cold, mismatch sample 1 (CI run at commit 0e7ea3d), all from antenna B at code 12 in the pair (0, 12) a frame cycle late; the other nine samples and the pairs (5, 10) and (11, 15) of that sample read 0; cause not found yet |
+| lo_slots_mismatch | lo.slot_errors | at most 0 | 77 | ss_cold sample 1 |  | pending: 77 at ss_cold, mismatch sample 1 (CI run at commit 0e7ea3d), all from antenna B at code 12 in the pair (0, 12) a frame cycle late; the other nine samples and the pairs (5, 10) and (11, 15) of that sample read 0; the q = 0 ring's shift input settles only about 200 ps before its clock edge at ss_cold (doc/design_notes.md); not fixed yet |
 | lo_peak_mismatch | lo.peak_pct | at least 90 | 98.9 | ss_cold sample 2 | % | met |
 | lo_window_margin_mismatch | lo.margin_ps | at least 100 | 413.15 | ss_cold sample 3 | ps | met |
 | sampler_memory | sampler.memory | at most 0.06 | 0.051768 | ff_hot |  | met |
