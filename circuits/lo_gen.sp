@@ -161,28 +161,26 @@ xlat_b0 qb0_in qb0_n qb0 rst rst_n vddl vss lo_latch wn=2 $ select lines of the 
 xlat_b1 qb1_in qb1_n qb1 rst rst_n vddl vss lo_latch wn=2 $ select lines of the rotator
 
 * release chain
-* The counter release passes a first flop on /Q, is synchronised on /I (rel_i) and handed on I
-* half a cycle later (rel_h). A ring's clock runs 0.25 to 0.4 of a cycle behind its ending phase
-* (tt to ss_cold), so a ring on I or /Q (q = 1 or 0) and the resample ring take rel_i, and a ring
-* on Q or /I (q = 2 or 3) takes rel_h; each release flop changes a third of a cycle or more from
-* the edges of the rings that take it. The select pass gate and inverter behind it leave the q = 0
-* ring's shift input only about 200 ps before that ring's edge at ss_cold.
+* The counter release passes a first flop on /Q (sync1) and is then taken on Q (rel_q), on /I
+* (rel_i) and on I half a cycle after rel_i (rel_h). A ring's clock runs 0.25 to 0.4 of a cycle
+* behind its ending phase (tt to ss_cold), so a ring on I or /Q (q = 1 or 0) takes rel_q, the
+* resample ring takes rel_i, and a ring on Q or /I (q = 2 or 3) takes rel_h. Each ring takes its
+* release on the same edge as with rel_i, but the select pass gate and inverter behind it now
+* leave the q = 0 ring's shift input about 450 ps before its edge at ss_cold, against 200 ps with
+* rel_i, which one mismatch sample missed.
 * rel_g is rel_i forced low while cnt_rst_n is low, so the amplifier's reset and the closed
 * switches start at once whatever state the flops power up in, and end only through the flops.
 * The rings keep the flop outputs, whose timing the margins above assume; a ring that powers up
 * released reloads its preset once the chain has flushed, before cnt_rst_n rises.
 * These flops run from the early taps, so the phase buffers carry no flop clocks. Each early
-* tap pair carries two flop clocks: the I pair clocks the synchronising and hand-off flops, the
-* Q pair the first flop and a dummy flop's clock gates.
+* tap pair carries two flop clocks: the I pair the rel_i and rel_h flops, the Q pair the first
+* flop and the rel_q flop.
 xsync1 rst_n sync1 sync1_n e3 e1 vddl vss lo_dff $ release chain, timing set by the early taps
 xsync2 sync1 rel_i rel_i_n e2 e0 vddl vss lo_dff $ release chain, timing set by the early taps
 xhand rel_i rel_h rel_h_n e0 e2 vddl vss lo_dff $ release chain, timing set by the early taps
 xrel_g rel_i_n rst rel_g vddl vss lo_nor2 $ static gate, one inverter input
 xrel_gn rel_g rel_g_n vddl vss lo_inv wn=1 wp=2 $ the driver-reset buffer and the amplifier reset
-xdum1 vss vss e1 e3 vddl vss lo_tg $ one flop clock load on the Q pair
-xdum2 vss vss e3 e1 vddl vss lo_tg $ one flop clock load on the Q pair
-xdum3 vss vss e1 e3 vddl vss lo_tg wn=0.84 wp=1.68 $ one flop clock load on the Q pair
-xdum4 vss vss e3 e1 vddl vss lo_tg $ one flop clock load on the Q pair
+xsyncq sync1 rel_q rel_q_n e1 e3 vddl vss lo_dff $ release chain, timing set by the early taps
 
 * antenna A phase rotator, two stages of inverting multiplexers
 * Stage one turns by q0 and stage two by 2 q1, so sa, eba, sba and ea are phases q, q+1, q+2, q-1.
@@ -249,7 +247,7 @@ xcka ra11 ra13 qa1 qa1_n cka_x vddl vss lo_mux2i wn=2 wp=6 $ two inverter inputs
 xcka_i cka_x cka vddl vss lo_inv wn=2 wp=4 $ eight flop clocks and an inverter
 xcka_n cka cka_n vddl vss lo_inv wn=2 wp=4 $ eight flop clocks
 xrel_a rel_h rel_a qa1 qa1_n vddl vss lo_tg $ static release select, minimum
-xrel_a2 rel_i rel_a qa1_n qa1 vddl vss lo_tg $ static release select, minimum
+xrel_a2 rel_q rel_a qa1_n qa1 vddl vss lo_tg $ static release select, minimum
 xrel_an rel_a rel_a_n vddl vss lo_inv $ two pass gates
 xma2_n code_a2 ma0_n vddl vss lo_inv $ static preset logic, minimum
 xma3_n code_a3 ma1_n vddl vss lo_inv $ static preset logic, minimum
@@ -269,7 +267,7 @@ xckb rb11 rb13 qb1 qb1_n ckb_x vddl vss lo_mux2i wn=2 wp=6 $ two inverter inputs
 xckb_i ckb_x ckb vddl vss lo_inv wn=2 wp=4 $ eight flop clocks and an inverter
 xckb_n ckb ckb_n vddl vss lo_inv wn=2 wp=4 $ eight flop clocks
 xrel_b rel_h rel_b qb1 qb1_n vddl vss lo_tg $ static release select, minimum
-xrel_b2 rel_i rel_b qb1_n qb1 vddl vss lo_tg $ static release select, minimum
+xrel_b2 rel_q rel_b qb1_n qb1 vddl vss lo_tg $ static release select, minimum
 xrel_bn rel_b rel_b_n vddl vss lo_inv $ two pass gates
 xmb2_n code_b2 mb0_n vddl vss lo_inv $ static preset logic, minimum
 xmb3_n code_b3 mb1_n vddl vss lo_inv $ static preset logic, minimum

@@ -349,7 +349,8 @@ offsets as planned (/Q one stage late, /I one stage early): -80 ps at tt, -70 ps
 and ss_cold. (3) Every ending phase from the early taps: +45 ps at tt and +34 ps at ff_hot, but
 antenna pulses of 130 to 150 ps that peaked at 85 to 92 % of vdd. (4) /Q two inverters late and /I
 from the phase buffers through a lighter copy: -40 ps at tt and -31 ps at ff_hot, and no resample
-pulse at ss_cold. (5) /Q one inverter late with the multiplexer rotators (committed): GUARD5. The
+pulse at ss_cold. (5) /Q one inverter late with the multiplexer rotators (committed): -6.0 ps at
+tt, -6.3 ps at ss_cold and -23.4 ps at ff_hot (CI run at commit 3e6c5c3, schematic). The
 resample pulse has to fit between the end of a code-12 negative pulse and the start of a code-0
 positive pulse, and both antenna pulses are wider than a quarter at 0.8 V; at ss_cold the resample
 path is relatively faster than the antenna paths and at ff_hot slower, so no single tap offset
