@@ -4,13 +4,15 @@ SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 CONFIG := signoff/delay_sampler.toml
 CORNER ?= tt
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 
-.PHONY: all tools slice test unit signoff bench summary crossed clean
+.PHONY: all tools slice test unit layout signoff bench summary crossed clean
 
 all: tools slice
 
 tools:
-	@for tool in ngspice tclsh signoff; do \
+	@for tool in ngspice tclsh signoff magic; do \
 		command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; \
 	done
 
@@ -25,7 +27,18 @@ bench: tools
 unit: tools
 	tclsh tests/run.tcl
 
-signoff: tools
+# Drawn blocks, written by their Magic scripts into build/layout
+layout: build/layout/sampler_array.gds
+
+# Magic exits with 0 even when the script stops on an error, so the GDS itself is checked.
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< \
+		< /dev/null > build/layout/$*.log 2>&1
+	@test -s $@ || { tail -20 build/layout/$*.log; echo "$@ was not written"; exit 1; }
+
+signoff: tools layout
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \

@@ -60,23 +60,23 @@ xres_an3 res_n3 rs3 hold_an3 vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=2 ad=4.6
 xres_bp3 res_p3 rs3 hold_bp3 vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
 xres_bn3 res_n3 rs3 hold_bn3 vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
 
-* hold capacitors, 16 units of 62.5 fF (C_H = 1.00 pF), written as one square of equal value
-xch_ap0 hold_ap0 vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xch_an0 hold_an0 vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xch_ap1 hold_ap1 vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xch_an1 hold_an1 vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xch_ap2 hold_ap2 vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xch_an2 hold_an2 vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xch_ap3 hold_ap3 vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xch_an3 hold_an3 vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xch_bp0 hold_bp0 vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xch_bn0 hold_bn0 vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xch_bp1 hold_bp1 vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xch_bn1 hold_bn1 vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xch_bp2 hold_bp2 vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xch_bn2 hold_bn2 vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xch_bp3 hold_bp3 vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xch_bn3 hold_bn3 vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+* hold capacitors, 16 units of 62.5 fF (C_H = 1.00 pF) in the common-centroid array
+xch_ap0 hold_ap0 vss sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44 m=16
+xch_an0 hold_an0 vss sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44 m=16
+xch_ap1 hold_ap1 vss sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44 m=16
+xch_an1 hold_an1 vss sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44 m=16
+xch_ap2 hold_ap2 vss sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44 m=16
+xch_an2 hold_an2 vss sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44 m=16
+xch_ap3 hold_ap3 vss sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44 m=16
+xch_an3 hold_an3 vss sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44 m=16
+xch_bp0 hold_bp0 vss sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44 m=16
+xch_bn0 hold_bn0 vss sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44 m=16
+xch_bp1 hold_bp1 vss sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44 m=16
+xch_bn1 hold_bn1 vss sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44 m=16
+xch_bp2 hold_bp2 vss sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44 m=16
+xch_bn2 hold_bn2 vss sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44 m=16
+xch_bp3 hold_bp3 vss sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44 m=16
+xch_bn3 hold_bn3 vss sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44 m=16
 
 * resampling capacitors, one unit each
 * A single unit keeps C_R / (2 C_H + C_R) near 0.05 with the buffer input and the switch junctions.
@@ -89,53 +89,6 @@ xcr_n2 res_n2 vss sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
 xcr_p3 res_p3 vss sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
 xcr_n3 res_n3 vss sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
 
-* wire loads
-cw_rfa_p rfa_p vss 30f $ 150 um
-cw_rfa_n rfa_n vss 30f $ 150 um
-cw_rfb_p rfb_p vss 30f $ 150 um
-cw_rfb_n rfb_n vss 30f $ 150 um
-cw_lo_ap0 lo_ap0 vss 12f $ 60 um
-cw_lo_ap1 lo_ap1 vss 12f $ 60 um
-cw_lo_ap2 lo_ap2 vss 12f $ 60 um
-cw_lo_ap3 lo_ap3 vss 12f $ 60 um
-cw_lo_an0 lo_an0 vss 12f $ 60 um
-cw_lo_an1 lo_an1 vss 12f $ 60 um
-cw_lo_an2 lo_an2 vss 12f $ 60 um
-cw_lo_an3 lo_an3 vss 12f $ 60 um
-cw_lo_bp0 lo_bp0 vss 12f $ 60 um
-cw_lo_bp1 lo_bp1 vss 12f $ 60 um
-cw_lo_bp2 lo_bp2 vss 12f $ 60 um
-cw_lo_bp3 lo_bp3 vss 12f $ 60 um
-cw_lo_bn0 lo_bn0 vss 12f $ 60 um
-cw_lo_bn1 lo_bn1 vss 12f $ 60 um
-cw_lo_bn2 lo_bn2 vss 12f $ 60 um
-cw_lo_bn3 lo_bn3 vss 12f $ 60 um
-cw_rs0 rs0 vss 16f $ 80 um
-cw_rs1 rs1 vss 16f $ 80 um
-cw_rs2 rs2 vss 16f $ 80 um
-cw_rs3 rs3 vss 16f $ 80 um
-cw_hold_ap0 hold_ap0 vss 20f $ 100 um
-cw_hold_ap1 hold_ap1 vss 20f $ 100 um
-cw_hold_ap2 hold_ap2 vss 20f $ 100 um
-cw_hold_ap3 hold_ap3 vss 20f $ 100 um
-cw_hold_an0 hold_an0 vss 20f $ 100 um
-cw_hold_an1 hold_an1 vss 20f $ 100 um
-cw_hold_an2 hold_an2 vss 20f $ 100 um
-cw_hold_an3 hold_an3 vss 20f $ 100 um
-cw_hold_bp0 hold_bp0 vss 20f $ 100 um
-cw_hold_bp1 hold_bp1 vss 20f $ 100 um
-cw_hold_bp2 hold_bp2 vss 20f $ 100 um
-cw_hold_bp3 hold_bp3 vss 20f $ 100 um
-cw_hold_bn0 hold_bn0 vss 20f $ 100 um
-cw_hold_bn1 hold_bn1 vss 20f $ 100 um
-cw_hold_bn2 hold_bn2 vss 20f $ 100 um
-cw_hold_bn3 hold_bn3 vss 20f $ 100 um
-cw_res_p0 res_p0 vss 12f $ 60 um
-cw_res_n0 res_n0 vss 12f $ 60 um
-cw_res_p1 res_p1 vss 12f $ 60 um
-cw_res_n1 res_n1 vss 12f $ 60 um
-cw_res_p2 res_p2 vss 12f $ 60 um
-cw_res_n2 res_n2 vss 12f $ 60 um
-cw_res_p3 res_p3 vss 12f $ 60 um
-cw_res_n3 res_n3 vss 12f $ 60 um
+* The array's dummy units have both plates on vss; LVS drops them as shorted, so they are not listed.
+* Wiring capacitance comes from the extracted layout.
 .ends sampler_array

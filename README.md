@@ -23,10 +23,10 @@ Frequency-Scaling True-Time-Delays up to Three Carrier Cycles* (IEEE Solid-State
 
 ## Results
 
-Every figure comes from schematic netlists (no layout is drawn yet) in one whole
-`signoff run signoff/delay_sampler.toml`, with the corners of the locked limits. The table is
-written by `make summary` from the spec/values.csv, table.md and report.json that the run
-leaves, and is never typed in. A row that is not met stands in signoff/pending with its reason;
+Every figure comes from schematic netlists (the slice does not use the drawn sampler_array yet)
+in one whole `signoff run signoff/delay_sampler.toml`, with the corners of the locked limits.
+The table is written by `make summary` from the spec/values.csv, table.md and report.json that
+the run leaves, and is never typed in. A row that is not met stands in signoff/pending with its reason;
 doc/design_notes.md records the attempts.
 
 <!-- results: begin -->
@@ -118,15 +118,17 @@ elapsed), against the plan's budget of 150 CPU seconds.
 
 ## Tools
 
-The project needs ngspice 45, the sky130A PDK under PDK_ROOT, tclsh 8.6 with tcllib, and
-`signoff`, the project's sign-off command. Only a `signoff run` whose last line reads SIGNOFF
-PASS is signed off. SIGNOFF OPEN means that every miss is on the list in signoff/pending.
+The project needs ngspice 45, the sky130A PDK under PDK_ROOT, tclsh 8.6 with tcllib, Magic 8.3
+for the layout, and `signoff`, the project's sign-off command. Only a `signoff run` whose last
+line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every miss is on the list in
+signoff/pending.
 
 ```
 make bench BENCH=amp CORNER=tt   # one bench at one corner, here the summing amplifier (about 15 s)
 make unit                        # the measurement tests (tests/run.tcl, about 70 s)
+make layout                      # the sampler_array layout into build/layout (a few seconds)
 make                             # the whole slice at the typical corner (bench steer)
-make test                        # make unit, then signoff run on every configuration in signoff/
+make test                        # make unit and make layout, then signoff run on every configuration in signoff/
 make summary                     # the README's results table from the last signoff run
 make crossed                     # block benches at the crossed corners, into doc/crossed_corners.md
 ```
@@ -140,11 +142,41 @@ about 60 minutes on 8 cores and ends with the verdict line.
 
 | Cell | File | Contents |
 |---|---|---|
-| sampler_array | circuits/sampler_array.sp | 2 x 4 commutating NMOS mixers onto 16 hold capacitors C_H (1 pF), 16 resampler switches, 8 resampling capacitors C_R (62.5 fF) to vss |
+| sampler_array | circuits/sampler_array.sp, layout/sampler_array.tcl | 2 x 4 commutating NMOS mixers onto 16 hold capacitors C_H (1 pF), 16 resampler switches, 8 resampling capacitors C_R (62.5 fF) to vss |
 | lo_gen | circuits/lo_gen.sp | clock input gates with enable, four phase buffers with early and late taps, a two-stage multiplexer phase rotator per antenna, code capture and clamp, release synchroniser and hand-off, two-bit Johnson window rings, 16 antenna and 4 resample pulse gates with drivers, CMFB phases, amplifier reset, hvt power header and power-down clamps |
 | sum_amp | circuits/sum_amp.sp | eight PMOS source followers onto summing capacitors C_S, fully differential folded-cascode OTA with C_F and DC feedback, switched-capacitor CMFB with preset, output clamp, power-down |
 | bias_gen | circuits/bias_gen.sp | constant-gm reference with start-up and enable, mirrors, output common-mode reference |
 | delay_slice | circuits/delay_slice.sp | top cell that only wires the four blocks |
+
+## Layout of sampler_array
+
+sampler_array is the one drawn block. layout/sampler_array.tcl places the kit's own nfet and MIM
+generators in Magic and wires them, and `make layout` writes build/layout/sampler_array.gds.
+`signoff run signoff/sampler_array.toml` checks that GDS on its own: DRC with the kit's KLayout
+deck and Magic's full rules, LVS against circuits/sampler_array.sp, extraction, and the three
+sampler rows on the extracted netlist at tt, ss_cold and ff_hot.
+
+![sampler_array layout](doc/layout_sampler_array.png)
+
+Each C_H is 16 unit capacitors of 5.44 um square (62.5 fF), and each C_R is one unit. A C_H
+takes eight units in a column of the lower block and eight in the opposite column of the upper
+block, so every C_H is point-symmetric about the array centre and all sixteen share one centroid.
+A channel across the middle joins the two halves. The C_R sit in the row above the bottom ring,
+res_p of each branch mirrored onto res_n about the axis. A ring of dummy units with both plates on
+vss surrounds the array, and two more dummy rows line the channel.
+
+The switch row below holds eight switch pairs, one for each branch and side. The p side is on
+the left, and the n side is its mirror image on the right. Within each pair, antenna B's three
+switches are the mirror image of antenna A's. We mirror the sides rather than the antennas about
+the axis because the memory bench needs res_p and res_n to carry exactly the same load
+(doc/design_notes.md).
+
+| Port | Layer | Where |
+|---|---|---|
+| rfa_p, rfa_n, rfb_p, rfb_n | met3 | bottom edge, left of the gate ports |
+| lo_ap0..3, lo_an0..3, lo_bp0..3, lo_bn0..3, rs0..3 | met3 | bottom edge, under the p-side switch pairs |
+| res_p0..3, res_n0..3 | met5 | on each C_R wire, just above its switch pair |
+| vss | met4 | bar along the top of the array |
 
 ## Ports of delay_slice
 

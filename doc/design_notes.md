@@ -31,6 +31,25 @@ every corner.
 larger C_R or smaller switches, so the summing amplifier's PMOS followers are biased to accept
 inputs from 0.1 V up.
 
+**Memory read 0.19 to 0.24 on the first drawn layout.** The first layout mirrored antenna B's
+switches onto antenna A's about the array's axis, so res_p and res_n took different routes and
+differed by a few femtofarads in the extracted netlist. The 0.25 V injection step above then
+differs between the sides, and the bench reads that offset as memory: in the schematic, 0.1 fF
+more on res_p alone moves memory from 0.047 to 0.059 at tt. The n sides of the array and the
+switch row are now the mirror image of the p sides, and antenna B is mirrored onto antenna A inside
+each branch's switch pair. res_p and res_n extract to the same 11.4 fF, and memory is 0.048 to
+0.050 on the extracted netlist.
+
+**Mixer time constant 151 ps at ss_cold on the first drawn layout.** The hold nodes carried 100 to
+120 fF of extracted wiring against the 20 fF that the schematic had assumed. Three parts were
+large: Magic counts about 2.4 fF of metal4 over metal3 for each unit whose top contact covers the
+whole plate, the upper half of each C_H reached the channel by a wire down the full array height,
+and the full-length metal1 on the switch fingers coupled the hold fingers to their rf and res
+neighbours. The unit's top contact is now a 0.5 um strip, the hold tracks run in a channel across
+the middle of the array, and metal1 covers only the part of each finger that its strap needs.
+The hold nodes now carry 50 to 69 fF, and the time constant is 145.8 ps at ss_cold on hold_ap1
+(147.3 ps in branch 3, whose tracks are the longest).
+
 ## lo_gen
 
 **Asynchronous-clear flop released nothing.** The first flop with asynchronous clear had its
