@@ -46,10 +46,14 @@ signoff: tools layout
 
 test: unit signoff
 
-# README results table from the last signoff run of $(CONFIG)
+# README results table from the last signoff run of $(CONFIG) and of the drawn block's configuration.
+# SCHEMATIC_BUILD and SCHEMATIC_COMMIT name an earlier run on schematic netlists for the columns beside it.
+DRAWN_CONFIG := signoff/sampler_array.toml
 summary:
 	tclsh scripts/results_summary.tcl -config $(CONFIG) -build build/signoff/$(basename $(notdir $(CONFIG))) \
-		-pending signoff/pending -readme README.md -commit $$(git rev-parse --short HEAD)
+		-pending signoff/pending -readme README.md -commit $$(git rev-parse --short HEAD) \
+		-drawn-config $(DRAWN_CONFIG) -drawn-build build/signoff/$(basename $(notdir $(DRAWN_CONFIG))) \
+		$(if $(SCHEMATIC_BUILD),-schematic $(SCHEMATIC_BUILD) -schematic-commit $(SCHEMATIC_COMMIT))
 
 # Block benches at the crossed corners, two runs at a time, reported in doc/crossed_corners.md
 crossed: tools

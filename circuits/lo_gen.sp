@@ -165,9 +165,9 @@ xlat_b1 qb1_in qb1_n qb1 rst rst_n vddl vss lo_latch wn=2 $ select lines of the 
 * (rel_i) and on I half a cycle after rel_i (rel_h). A ring's clock runs 0.25 to 0.4 of a cycle
 * behind its ending phase (tt to ss_cold), so a ring on I or /Q (q = 1 or 0) takes rel_q, the
 * resample ring takes rel_i, and a ring on Q or /I (q = 2 or 3) takes rel_h. Each ring takes its
-* release on the same edge as with rel_i, but the select pass gate and inverter behind it now
-* leave the q = 0 ring's shift input about 450 ps before its edge at ss_cold, against 200 ps with
-* rel_i, which one mismatch sample missed.
+* release on the same edge as it would from rel_i, but in the mismatch sample that missed with
+* rel_i the q = 0 ring's shift input now settles 555 ps before that edge and 445 ps after the one
+* before (ss_cold), where rel_i behind the select pass gate and inverter left it 200 ps.
 * rel_g is rel_i forced low while cnt_rst_n is low, so the amplifier's reset and the closed
 * switches start at once whatever state the flops power up in, and end only through the flops.
 * The rings keep the flop outputs, whose timing the margins above assume; a ring that powers up

@@ -5,7 +5,8 @@ The plan was reviewed twice by working concrete cases through it by hand, the se
 the first cut had run. No circuit was
 simulated for the review itself. Each finding below holds for the plan as it then stood; the
 last column names the run or test that now covers it. Figures in that column come from the
-schematic runs named in the README's table of results.
+runs named in the README's table of results, with the drawn sampler_array extracted; the
+layout's own findings are in doc/design_notes.md.
 
 .. list-table::
    :header-rows: 1
@@ -128,19 +129,20 @@ schematic runs named in the README's table of results.
      - Handing the release from I to Q leaves 250 ps for a flop at ss_cold.
      - medium
      - The release passes a first flop on /Q, is synchronised on /I and handed on I half a cycle
-       later. Rings on I or /Q and the resample ring take it from the /I flop and rings on Q or /I
-       from the I flop, each flop changing a third of a cycle or more from the rings' (delayed)
-       clock edges. (Handed on Q, the q = 2 ring started a cycle late at ss_cold and, at code 2,
-       at tt.) The select behind the flop leaves the q = 0 ring 200 ps at ss_cold, and in one
-       mismatch sample that ring started a cycle late; the two rows it misses are pending.
+       later. Rings on Q or /I take it from the I flop, the resample ring from the /I flop, and
+       rings on I or /Q from a fourth flop on Q, each flop changing a third of a cycle or more
+       from the rings' (delayed) clock edges. (Handed on Q, the q = 2 ring started a cycle late at
+       ss_cold and, at code 2, at tt. Taken from the /I flop behind its select, the q = 0 ring had
+       200 ps at ss_cold and started a cycle late in one mismatch sample; from the Q flop it has
+       555 ps in that sample.)
      - ``lo`` slot errors at every corner over the code pairs (0, 12), (5, 10) and (11, 15),
        which cover q = 0 to 3; ``whole_cycle_delay`` at codes 0 to 3 and 12; their mismatch
-       rows (sample 1 at ss_cold misses both).
+       rows.
    * - 16
      - A generator with every function of the plan needs about 700 transistors.
      - medium
      - Fewer transistors than the first cut's 760 as the target.
-     - Transistor count in doc/design_notes.md; the rebuilt generator has 958, so the target is
+     - Transistor count in doc/design_notes.md; the rebuilt generator has 966, so the target is
        still open (listed in signoff/pending).
    * - 17
      - Under mismatch the first cut lost its output in two of five samples at tt, from a runt

@@ -93,3 +93,73 @@ test "a README without the markers fails" {
         -config tests/cases/summary/delay_sampler.toml -build build/tests/summary/build \
         -pending tests/cases/summary/pending -readme build/tests/summary/README.md -commit 0123abc} {has no line '<!-- results: begin -->'}
 }
+
+# Runs the summary with a schematic run and a drawn block's run beside the main one
+proc summaryRunBeside {arguments {replace {}}} {
+    global root summaryCase summaryWork
+    file delete -force $summaryWork
+    file mkdir $summaryWork
+    foreach folder {run schematic drawn} {
+        file copy [file join $summaryCase $folder] [file join $summaryWork $folder]
+    }
+    file copy [file join $summaryCase README.md] [file join $summaryWork README.md]
+    dict for {target source} $replace {
+        file delete -force [file join $summaryWork $target]
+        if {$source ne ""} {
+            file copy [file join $summaryCase $source] [file join $summaryWork $target]
+        }
+    }
+    set relative [string range $summaryWork [string length $root/] end]
+    set arguments [string map [list WORK $relative] $arguments]
+    exec tclsh [file join $root scripts results_summary.tcl] -root $root \
+        -config tests/cases/summary/delay_sampler.toml -build $relative/run \
+        -pending tests/cases/summary/pending -readme $relative/README.md -commit 0123abc {*}$arguments
+    return [readText [file join $summaryWork README.md]]
+}
+
+set besideSchematic {-schematic WORK/schematic -schematic-commit 4567def}
+set besideDrawn {-drawn-config tests/cases/summary/sampler_array.toml -drawn-build WORK/drawn}
+
+test "the schematic run's worst stands beside the extracted one, in both orders" {
+    set text [summaryRunBeside $besideSchematic]
+    expr {[string match "*| Row | Figure | Limit | Worst | Where | Schematic worst | Schematic where | Unit | Status |*" $text]
+        && [string match "*| combining_gain | combine.gain_db | at least 5.0 | 6.02 | ss_cold | 5.98 | tt | dB | met |*" $text]
+        && [string match "*| timing_error | timing.error_ps | at most 20 | 31.2 | ss_cold code=12 | 3.8 | ss_cold code=2 | ps |*" $text]
+        && [string match "*| lo_window_order | lo.order_ps | at least 0 | 419 | ss_cold | 432 | ss_cold | ps | met |*" $text]
+        && [string match "*run at commit 4567def, on schematic netlists only*" $text]}
+}
+
+test "a schematic run of another configuration fails" {
+    fails {summaryRunBeside {-schematic WORK/drawn -schematic-commit 4567def}} {report.json is not a run of delay_sampler}
+}
+
+test "a schematic run without its commit fails" {
+    fails {summaryRunBeside {-schematic WORK/schematic}} {-schematic needs -schematic-commit}
+}
+
+test "a schematic table short of a row fails" {
+    fails {summaryRunBeside $besideSchematic {schematic/spec/table.md table_short.md}} {lists 7 rows, .* holds 8}
+}
+
+test "a garbled schematic worst fails" {
+    fails {summaryRunBeside $besideSchematic {schematic/spec/table.md schematic_garbled.md}} {worst value '5.9B', which is no number}
+}
+
+test "a missing schematic table fails" {
+    fails {summaryRunBeside $besideSchematic {schematic/spec/table.md ""}} {table .*schematic/spec/table.md does not exist}
+}
+
+test "a drawn block gives its verdict, area, wiring and rows" {
+    set text [summaryRunBeside $besideDrawn]
+    expr {[string match "*Drawn block sampler_array, from `signoff run tests/cases/summary/sampler_array.toml` at the same commit: SIGNOFF PASS, area 39088 um2, extracted wiring capacitance 1250 fF.*" $text]
+        && [string match "*| sampler_mixer_tau | sampler.mixer_tau_ps | 145.8 | ss_cold |*" $text]
+        && [string match "*| sampler_memory | sampler.memory | 0.049732 | ff_hot |*" $text]}
+}
+
+test "a drawn report without wiring capacitance fails" {
+    fails {summaryRunBeside $besideDrawn {drawn/report.json drawn_no_wiring.json}} {gives sampler_array an area but no wiring capacitance}
+}
+
+test "a drawn run without its configuration fails" {
+    fails {summaryRunBeside {-drawn-build WORK/drawn}} {-drawn-build needs -drawn-config}
+}

@@ -50,6 +50,19 @@ the middle of the array, and metal1 covers only the part of each finger that its
 The hold nodes now carry 50 to 69 fF, and the time constant is 145.8 ps at ss_cold on hold_ap1
 (147.3 ps in branch 3, whose tracks are the longest).
 
+**Active power over 13 mW with the extracted array.** With the drawn array in the slice, the power
+bench read 13.046 mW at tt (`signoff sim`, scratch worktree), against 12.96 mW on the schematic.
+The extracted gate wiring of the sixteen mixer lines adds up to 283 fF against the 192 fF that
+the schematic had assumed, and the four resample lines to 84 fF against 64 fF. Each gate net runs
+from its p-side switch pair to the mirrored n-side one, so branch 3's lines cross the whole array
+and carry 22 to 28 fF. At 250 MHz the extra 110 fF costs about 0.09 mW; the release flop added in
+the LO generator costs a little more. Gate tracks at twice the pitch cut the mixer lines only
+from 283 to 278 fF, because most of each line's capacitance is to the substrate, and were not kept.
+The eight source followers of the summing amplifier were cut from 45 to 36 uA (two bias units
+instead of two and a half): the power bench then read 12.925 mW at tt, and the amp bench gave a
+bandwidth of 208.6 MHz at ss_cold (229.8 MHz before) and 284.6 MHz at tt, so both rows hold, with
+little margin on either.
+
 ## lo_gen
 
 **Asynchronous-clear flop released nothing.** The first flop with asynchronous clear had its
@@ -322,8 +335,8 @@ symmetric first stage then added back about 0.2 mW. A smaller resample gate and 
 and 1.5/3.75 um saved only 0.12 mW and cut the ring clock's high time to 345 ps at ss_cold, and
 were not kept either.
 
-**Size.** The generator has 958 transistors, counted by expanding every gate subcircuit of
-circuits/lo_gen.sp, against the plan's target of fewer than 760: twenty two-inverter tapers
+**Size.** The generator has 966 transistors (958 before the release flop described below),
+counted by expanding every gate subcircuit of circuits/lo_gen.sp, against the plan's target of fewer than 760: twenty two-inverter tapers
 (80), the positive-window registers (64), 23 power-down clamps, and the multiplexer copies that
 balance the phase loads (resample copy, balancing pair, ring-clock copies).
 
@@ -348,7 +361,7 @@ both start at t = 0 and end through the flops; the same deck then kept amp_rst h
 settled by 20 ns. A first version forced rel_i itself low, which also delayed the rings' release
 by two gates and put 116 pulses out of their slots at ss_cold; the rings keep the flop outputs.
 
-**A ring a cycle late in one mismatch sample (open).** The CI run at commit 0e7ea3d missed two
+**A ring a cycle late in one mismatch sample.** The CI run at commit 0e7ea3d missed two
 mismatch rows, both in sample 1 at ss_cold: whole_cycle_delay_mismatch read 2996 ps at code 12
 and lo_slots_mismatch 77, all from antenna B at code 12 in the pair (0, 12) starting one frame
 cycle late. The other nine lo samples, the other 24 timing runs, and the same antenna and code in
@@ -357,10 +370,18 @@ the pair (11, 15) of that sample were clean. A 12 ns lo deck of sample 1 with mo
 ring's shift input db1 settling at 5.11 ns, 200 ps before the ring clock's edge at 5.31 ns; in that
 sample the ring took the release only on the next edge. In the pair (11, 15) antenna A takes its
 release from rel_h, so rel_i carries one pass gate less and arrives earlier, which fits the pair
-dependence. With q = 0 the ring clock comes about 0.5 of a cycle after rel_i, and the pass-gate
-select and its inverter eat most of it at ss_cold. Not yet fixed; the candidates are a release
-select without the pass gate and inverter in its path, or a third release flop for q = 0 that
-changes half a cycle earlier.
+dependence. With q = 0 the ring clock comes about half a cycle after rel_i, and the pass-gate
+select and its inverter eat most of it at ss_cold.
+
+The fix is a fourth release flop, clocked on Q from the first flop's output, in the place of the
+dummy flop that loaded the Q tap pair. Its output rel_q changes a quarter cycle before rel_i, and
+the rings with q = 0 or 1 take it instead of rel_i. They still take the release on the same edge,
+so the frame and the presets are unchanged. The same deck of sample 1 now shows db1 settling at
+4.76 ns, 555 ps before the ring edge at 5.32 ns and 445 ps after the edge before. With the fix
+(`signoff sim` in a scratch worktree, schematic): lo at ss_cold and at tt with five samples each,
+slot errors 0 in every sample, window margin at least 419 ps; timing at ss_cold with samples 1 and
+2, whole-cycle error at most 33 ps and timing error at most 9.0 ps; lo at tt and ff_hot unchanged
+(margin 550 and 593 ps, guard -6.0 and -23.4 ps). The generator has 966 transistors now.
 
 **Resample guard, attempts.** The row asks for 20 ps at the 0.8 V switch threshold. (1) Tap
 offsets as planned (/Q one stage late, /I one stage early): -80 ps at tt, -70 ps at ff_hot.

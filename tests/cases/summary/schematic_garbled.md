@@ -1,0 +1,10 @@
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Combining gain over one input alone | at least 5.0 | 5.9B | dB | tt | 5.98 | 6.03 | met on the schematic |
+| Inter-path timing error | at most 20 | 3.8 | ps | ss_cold code=2 | 0.1 | 3.8 | met on the schematic |
+| From wake request until the output is within 1 dB of final | at most 200 | 230 | ns | tt | 130 | 230 | missed on the schematic |
+| Model against the transistors | at most 0.5 |  | dB |  |  |  | not measured |
+| Noise figure \| an estimate | at most 20 | 32.3 | dB | tt | 31.3 | 32.3 | missed on the schematic (stretch) |
+| Smallest time from the ending phase to the next window change | at least 0 | 432 | ps | ss_cold | 432 | 470 | met on the schematic |
+| Antenna and resample pulses out of their slots | at most 0 |  |  |  |  |  | not measured |
+| Share of a branch's previous sample left on C_R, "after" one resample | at most 0.06 | 0.052 | | tt sample 2 | 0.051 | 0.052 | met on the schematic |
