@@ -171,8 +171,8 @@ vss surrounds the array, and two more dummy rows line the channel.
 The switch row below holds eight switch pairs, one for each branch and side. The p side is on
 the left, and the n side is its mirror image on the right. Within each pair, antenna B's three
 switches are the mirror image of antenna A's. We mirror the sides rather than the antennas about
-the axis because the memory bench needs res_p and res_n to carry exactly the same load
-(doc/design_notes.md).
+the axis because any difference between the loads of res_p and res_n turns the resampler's
+charge injection (about 0.25 V on each side) into a differential offset (doc/design_notes.md).
 
 | Port | Layer | Where |
 |---|---|---|

@@ -398,6 +398,21 @@ centres it at every corner. The row stays pending.
 
 ## Measurement
 
+**Branch memory read the resampler's injection mismatch.** The sampler bench with five mismatch
+samples on the extracted array (`signoff sim signoff/sampler_array.toml sampler`, tt) read a
+memory from 0.0006 to 0.062 (sigma 0.023), against 0.048 without mismatch. The bench took memory
+from one resample with a new sample of zero, and relied on the two sides' charge injection
+cancelling in the difference. With mismatch between the p and n resample switches it does not, and
+an offset of about a millivolt on a 20 mV old sample reads as a few hundredths of memory. The bench
+now runs the memory phase twice, with the old sample at +20 mV and then at -20 mV, and takes the
+memory from the difference, so the offset cancels. The same samples then read 0.04357 to 0.04358
+at tt, and 0.0454 at ss_cold, close to C_R / (2 C_H + C_R) of about 0.041 from the extracted
+capacitances. A first version exchanged the old and new samples instead; its new sample of 20 mV
+brought in the injection's signal-dependent part (the 32 um switch's channel charge against the
+85 fF on the res node, about a fifth of the step) and read 0.133. The bench now also measures the
+mixer time constant on branch 3, whose gate and hold wiring is the longest in the layout, and
+prints the larger of the two (145.8 ps on branch 1 and 145.3 ps on branch 3 at ss_cold).
+
 **A dead slice read as a perfect one.** With no LO pulses at ss_cold, both paths of the timing
 bench gave the same few uV of output, and the fit returned 0.000 ps of timing error. The
 measurement now refuses any fitted tone under 1 mV (a working slice gives 10 to 40 mV), so such a
