@@ -157,3 +157,49 @@ layout's own findings are in doc/design_notes.md.
      - medium
      - Rotators made of gates, whose inputs load every phase equally in every select state.
      - ``lo`` rows ``lo_edge_spread`` and ``lo_code_shift`` at the code pairs (0, 12) and (6, 11).
+
+What the layout changed
+-----------------------
+
+The drawn sampler_array was checked against the same rows. The schematic figures come from the CI
+run at commit 3e6c5c3 and the extracted ones from the CI run at commit ed34b0c, whose netlists
+also differ by the release flop of finding 15 and the source followers cut to 36 uA. The last
+column says which of those changes moved the figure, as far as it was traced in
+doc/design_notes.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 14 50
+
+   * - Row (worst corner)
+     - Schematic
+     - Extracted
+     - Traced to
+   * - combining_gain
+     - 5.981 dB
+     - 5.824 dB
+     - extracted wiring (5.84 and 5.92 dB at tt and ss_cold before the follower change)
+   * - whole_cycle_delay
+     - 59.6 ps
+     - 155.6 ps
+     - about 3 fF of wiring across each open resample switch
+   * - bandwidth
+     - 57.7 MHz
+     - 52.4 MHz
+     - coupling and grounded wiring of the hold and gate nets, spread over several parts
+   * - alias_rejection
+     - 37.2 dB
+     - 39.3 dB
+     - not traced
+   * - sampler_mixer_tau
+     - 136.4 ps
+     - 145.8 ps
+     - hold-node wiring of 50 to 69 fF against the 20 fF estimate
+   * - active_power
+     - 12.96 mW
+     - 12.925 mW
+     - gate wiring added about 0.09 mW, the follower cut removed about 0.13 mW
+   * - amp_bandwidth
+     - 229.8 MHz
+     - 208.6 MHz
+     - the follower cut (the amplifier is not drawn)

@@ -63,6 +63,37 @@ instead of two and a half): the power bench then read 12.925 mW at tt, and the a
 bandwidth of 208.6 MHz at ss_cold (229.8 MHz before) and 284.6 MHz at tt, so both rows hold, with
 little margin on either.
 
+**Whole-cycle error ten times larger with the extracted array (open).** In the CI run at commit
+ed34b0c, with the drawn array, whole_cycle_delay read 143 to 156 ps at code 12 over the corners
+and 11 to 17 ps at code 0, growing by about 12 ps for each quarter of code. On the schematic it
+was 5 to 60 ps at code 12 and exactly 0 at code 0 (CI run at commit 3e6c5c3), and 10.8 ps at
+ss_cold code 12 with the current netlists (`signoff sim --schematic`). The row still holds
+(limit 250 ps). The cause was found by running the timing deck of ss_cold, code 12 from that CI
+run with classes of coupling capacitance removed from the extracted netlist (plain ngspice,
+post.tcl on its outputs): all couplings, 156.0 ps; none of the hold nodes' couplings to other
+nets, 10.8 ps; none between hold nodes, 155.3 ps; none between hold and rf nodes, 156.6 ps; none
+between hold and res nodes, 17.3 ps. Each hold node couples to its branch's res node by 3.27 fF
+(antenna A) or 2.96 fF (antenna B), the same in every branch, so it is the switch pair's own
+wiring across the open resample switch: the drain and source local-interconnect and metal1 strips
+of its two 16 um fingers. Against the 85 fF on a res node that feeds 3 to 4 % of every new hold
+sample onto C_R while the switch is open, ahead of its resample. That part does not carry the
+antenna's hold time, so its weight times the code's delay (3 ns at code 12) appears as group
+delay error, and the difference between the two antennas' couplings gives the 11 ps at code 0.
+Not fixed yet. Cross-coupled dummy switches (or capacitors) from each hold node to the opposite
+side's res node would cancel the differential part; metal1 of the drain and source anchored at
+opposite ends of the fingers would remove only part of it.
+
+**Bandwidth at ss_cold lower with the extracted array.** bandwidth read 52.4 MHz at ss_cold in
+the CI run at commit ed34b0c (limit 50 MHz), against 57.7 MHz on the schematic at commit 3e6c5c3
+and 61.4 MHz on the current schematic (`signoff sim --schematic`; the estimated wire loads are
+gone from it). The source followers are not the cause: with them back at 45 uA and the array
+extracted, `signoff sim` read 52.6 MHz. The bw deck of that CI run, rerun by plain ngspice
+with classes of coupling removed from the extracted netlist, read 52.3 MHz with all of them,
+54.9 MHz without the hold-to-res couplings of the entry above, 55.5 MHz without any coupling of
+the hold nodes and 58.9 MHz without any coupling at all. The loss is spread over the hold-to-res
+feedthrough, the couplings among gate and rf lines, and the grounded wiring of the hold and gate
+nets, so no single change brings it back. The row holds with 5 % margin.
+
 ## lo_gen
 
 **Asynchronous-clear flop released nothing.** The first flop with asynchronous clear had its
@@ -390,7 +421,8 @@ and ss_cold. (3) Every ending phase from the early taps: +45 ps at tt and +34 ps
 antenna pulses of 130 to 150 ps that peaked at 85 to 92 % of vdd. (4) /Q two inverters late and /I
 from the phase buffers through a lighter copy: -40 ps at tt and -31 ps at ff_hot, and no resample
 pulse at ss_cold. (5) /Q one inverter late with the multiplexer rotators (committed): -6.0 ps at
-tt, -6.3 ps at ss_cold and -23.4 ps at ff_hot (CI run at commit 3e6c5c3, schematic). The
+tt, -6.3 ps at ss_cold and -23.4 ps at ff_hot (CI run at commit 3e6c5c3, schematic), and -10.2,
+-9.0 and -23.4 ps with the extracted array (CI run at commit ed34b0c). The
 resample pulse has to fit between the end of a code-12 negative pulse and the start of a code-0
 positive pulse, and both antenna pulses are wider than a quarter at 0.8 V; at ss_cold the resample
 path is relatively faster than the antenna paths and at ff_hot slower, so no single tap offset
