@@ -209,12 +209,23 @@ proc summary::escape {text} {
     return [string map {| \\|} $text]
 }
 
+# A run's report.json as a dict, after checking that it holds KEYS and is a run of NAME
+proc summary::report {root build name keys} {
+    set report [json::json2dict [summary::slurp [file join $root $build report.json] report]]
+    foreach key $keys {
+        if {![dict exists $report $key]} {
+            error "$build/report.json has no $key"
+        }
+    }
+    if {[dict get $report name] ne $name} {
+        error "$build/report.json is not a run of $name but of [dict get $report name]"
+    }
+    return $report
+}
+
 # Worst value and place of every row in another run of the same configuration: row -> {worst where}
 proc summary::other_worsts {root build configPath rows name} {
-    set report [json::json2dict [summary::slurp [file join $root $build report.json] report]]
-    if {![dict exists $report name] || [dict get $report name] ne $name} {
-        error "$build/report.json is not a run of $name"
-    }
+    summary::report $root $build $name {name}
     set table [summary::table [file join $root $build spec table.md]]
     if {[llength $table] != [llength $rows]} {
         error "$build/spec/table.md lists [llength $table] rows, $configPath holds [llength $rows]"
@@ -245,15 +256,7 @@ proc summary::render {options} {
     set rows [dict get $config rows]
     set pending [summary::pending [file join $root [dict get $options pending]]]
 
-    set report [json::json2dict [summary::slurp [file join $root $build report.json] report]]
-    foreach key {name verdict checks} {
-        if {![dict exists $report $key]} {
-            error "$build/report.json has no $key"
-        }
-    }
-    if {[dict get $report name] ne $name} {
-        error "$build/report.json is the run of [dict get $report name], not of $name"
-    }
+    set report [summary::report $root $build $name {name verdict checks}]
     set notRun [expr {[dict exists $report not_run] ? [dict get $report not_run] : {}}]
     set specRan [expr {[dict exists $report checks spec] && "spec" ni $notRun}]
 
@@ -390,15 +393,7 @@ proc summary::drawn {options} {
     }
     set config [summary::config $configPath $root]
     set name [dict get $config name]
-    set report [json::json2dict [summary::slurp [file join $root $build report.json] report]]
-    foreach key {name verdict figures} {
-        if {![dict exists $report $key]} {
-            error "$build/report.json has no $key"
-        }
-    }
-    if {[dict get $report name] ne $name} {
-        error "$build/report.json is the run of [dict get $report name], not of $name"
-    }
+    set report [summary::report $root $build $name {name verdict figures}]
     set figures [dict get $report figures]
     set lines {}
     foreach figure [lsort [dict keys $figures]] {
