@@ -72,7 +72,7 @@ Worst and Where come from that run, with every drawn block extracted. The schema
 | lo_peak | lo.peak_pct | at least 90 | 98.13 | ss_cold | 100.41 | ss_cold | % | met |
 | lo_edge_spread | lo.edge_spread_ps | at most 4 | 2.86 | ss_cold | 2.8 | ss_cold | ps | met |
 | lo_code_shift | lo.code_shift_ps | at most 3 | 0.9 | ss_cold | 0.87 | ss_cold | ps | met |
-| lo_resample_guard | lo.guard_ps | at least 20 | -23.35 | ff_hot | -23.4 | ff_hot | ps | pending: -6.0 ps at tt, -6.3 ps at ss_cold and -23.4 ps at ff_hot (sign-off run at commit 6c2170d): the resample pulse overlaps the end of a code-12 negative pulse or the start of a code-0 positive pulse at 0.8 V, both antenna pulses being wider than a quarter there; five attempts recorded in doc/design_notes.md |
+| lo_resample_guard | lo.guard_ps | at least 20 | -23.35 | ff_hot | -23.4 | ff_hot | ps | pending: -10.2 ps at tt, -9.0 ps at ss_cold and -23.4 ps at ff_hot (CI run at commit ed34b0c, sampler_array extracted; -6.0, -6.3 and -23.4 ps on the schematic at commit 3e6c5c3): the resample pulse overlaps the end of a code-12 negative pulse or the start of a code-0 positive pulse at 0.8 V, both antenna pulses being wider than a quarter there; five attempts recorded in doc/design_notes.md |
 | lo_slots | lo.slot_errors | at most 0 | 0 | tt | 0 | tt |  | met |
 | lo_slots_mismatch | lo.slot_errors | at most 0 | 0 | tt sample 1 | 77 | ss_cold sample 1 |  | met |
 | lo_peak_mismatch | lo.peak_pct | at least 90 | 95.08 | ss_cold sample 4 | 98.9 | ss_cold sample 2 | % | met |
