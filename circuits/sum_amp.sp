@@ -15,20 +15,20 @@ xoffc cm_out enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 xmb ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two units, 40 uA, so that ibias charges its 1 pF of gates in time
 
 * source followers, positive side
-xsp0 fol_p0 vbp vddi vddi sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2x unit, about 36 uA
-xsp1 fol_p1 vbp vddi vddi sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2x unit, about 36 uA
-xsp2 fol_p2 vbp vddi vddi sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2x unit, about 36 uA
-xsp3 fol_p3 vbp vddi vddi sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2x unit, about 36 uA
+xsp0 fol_p0 vbp vddi vddi sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2x unit, about 36 uA: more breaks 13 mW with the drawn array, less costs amp bandwidth at ss_cold
+xsp1 fol_p1 vbp vddi vddi sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2x unit, about 36 uA: more breaks 13 mW with the drawn array, less costs amp bandwidth at ss_cold
+xsp2 fol_p2 vbp vddi vddi sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2x unit, about 36 uA: more breaks 13 mW with the drawn array, less costs amp bandwidth at ss_cold
+xsp3 fol_p3 vbp vddi vddi sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2x unit, about 36 uA: more breaks 13 mW with the drawn array, less costs amp bandwidth at ss_cold
 xfp0 vss res_p0 fol_p0 fol_p0 sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ body on source, own n-well
 xfp1 vss res_p1 fol_p1 fol_p1 sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ body on source, own n-well
 xfp2 vss res_p2 fol_p2 fol_p2 sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ body on source, own n-well
 xfp3 vss res_p3 fol_p3 fol_p3 sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ body on source, own n-well
 
 * source followers, negative side
-xsn0 fol_n0 vbp vddi vddi sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2x unit, about 36 uA
-xsn1 fol_n1 vbp vddi vddi sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2x unit, about 36 uA
-xsn2 fol_n2 vbp vddi vddi sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2x unit, about 36 uA
-xsn3 fol_n3 vbp vddi vddi sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2x unit, about 36 uA
+xsn0 fol_n0 vbp vddi vddi sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2x unit, about 36 uA: more breaks 13 mW with the drawn array, less costs amp bandwidth at ss_cold
+xsn1 fol_n1 vbp vddi vddi sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2x unit, about 36 uA: more breaks 13 mW with the drawn array, less costs amp bandwidth at ss_cold
+xsn2 fol_n2 vbp vddi vddi sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2x unit, about 36 uA: more breaks 13 mW with the drawn array, less costs amp bandwidth at ss_cold
+xsn3 fol_n3 vbp vddi vddi sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2x unit, about 36 uA: more breaks 13 mW with the drawn array, less costs amp bandwidth at ss_cold
 xfn0 vss res_n0 fol_n0 fol_n0 sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ body on source, own n-well
 xfn1 vss res_n1 fol_n1 fol_n1 sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ body on source, own n-well
 xfn2 vss res_n2 fol_n2 fol_n2 sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ body on source, own n-well
