@@ -51,7 +51,7 @@ test: unit signoff
 DRAWN_CONFIG := signoff/sampler_array.toml
 summary:
 	tclsh scripts/results_summary.tcl -config $(CONFIG) -build build/signoff/$(basename $(notdir $(CONFIG))) \
-		-pending signoff/pending -readme README.md -commit $$(git rev-parse --short HEAD) \
+		-pending signoff/pending -margins signoff/margins -readme README.md -commit $$(git rev-parse --short HEAD) \
 		-drawn-config $(DRAWN_CONFIG) -drawn-build build/signoff/$(basename $(notdir $(DRAWN_CONFIG))) \
 		$(if $(SCHEMATIC_BUILD),-schematic $(SCHEMATIC_BUILD) -schematic-commit $(SCHEMATIC_COMMIT))
 

@@ -1,5 +1,5 @@
 # Writes the README's results table from what `signoff run` left in its build folder.
-# usage: tclsh scripts/results_summary.tcl ?-config FILE? ?-build DIR? ?-pending FILE? ?-readme FILE? ?-commit HASH? ?-root DIR?
+# usage: tclsh scripts/results_summary.tcl ?-config FILE? ?-build DIR? ?-pending FILE? ?-margins FILE? ?-readme FILE? ?-commit HASH? ?-root DIR?
 #   ?-schematic DIR -schematic-commit HASH? ?-drawn-config FILE -drawn-build DIR?
 
 package require json
@@ -41,7 +41,8 @@ proc summary::toml_value {text where} {
 }
 
 # Spec rows of a configuration and its includes, in the order signoff lists them. Returns a dict:
-# name (the configuration's) and rows (list of dicts with name, figure, about, stretch).
+# name (the configuration's) and rows (list of dicts with name, figure, about, stretch, locked).
+# A row is locked when it comes from an included file, which holds the specification's limits.
 proc summary::config {path root} {
     set name [file rootname [file tail $path]]
     set rows {}
@@ -61,7 +62,7 @@ proc summary::config {path root} {
                 lappend rows $row
             }
             set table $header
-            set row [dict create name "" figure "" about "" stretch false]
+            set row [dict create name "" figure "" about "" stretch false locked false]
             continue
         }
         if {[regexp {^\[\s*([A-Za-z_.]+)\s*\]\s*(#.*)?$} $line -> header]} {
@@ -90,7 +91,10 @@ proc summary::config {path root} {
 
     set all {}
     foreach include $includes {
-        lappend all {*}[dict get [summary::config $include $root] rows]
+        foreach row [dict get [summary::config $include $root] rows] {
+            dict set row locked true
+            lappend all $row
+        }
     }
     foreach row $rows {
         if {[dict get $row name] eq ""} {
@@ -101,11 +105,11 @@ proc summary::config {path root} {
     return [dict create name $name rows $all]
 }
 
-# Open items: key -> reason
-proc summary::pending {path} {
+# Lines of 'KEY  reason' with # comments, as in signoff/pending and signoff/margins: key -> reason
+proc summary::reasons {path what} {
     set result [dict create]
     set number 0
-    foreach line [split [summary::slurp $path "pending list"] \n] {
+    foreach line [split [summary::slurp $path $what] \n] {
         incr number
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} {
@@ -205,6 +209,81 @@ proc summary::values {path} {
     return $result
 }
 
+# Bars of a limit as table.md prints it ("at least 5", "at least 1, at most 3"): list of {word bar}
+proc summary::bars {text where} {
+    if {$text eq "no limit"} {
+        return {}
+    }
+    set bars {}
+    foreach part [split $text ,] {
+        if {![regexp {^at (least|most) (\S+)$} [string trim $part] -> word bar] || ![string is double -strict $bar]} {
+            error "$where gives the limit '$text', which is not 'at least N' or 'at most N'"
+        }
+        lappend bars [list $word $bar]
+    }
+    return $bars
+}
+
+# How far WORST lies inside LIMIT, in percent of the bar: dict of cell, percent and missed
+proc summary::margin {limit worst where} {
+    set result [dict create cell "" percent "" missed false]
+    if {$worst eq ""} {
+        return $result
+    }
+    set bars [summary::bars $limit $where]
+    if {![llength $bars]} {
+        dict set result cell "n/a, no limit"
+        return $result
+    }
+    set least ""
+    set zero false
+    foreach pair $bars {
+        lassign $pair word bar
+        set inside [expr {$word eq "least" ? $worst - $bar : $bar - $worst}]
+        if {$inside < 0} {
+            dict set result missed true
+        }
+        if {$bar == 0} {
+            set zero true
+            continue
+        }
+        set share [expr {100.0 * $inside / abs($bar)}]
+        if {$least eq "" || $share < $least} {
+            set least $share
+        }
+    }
+
+    # A bar of 0 has no percentage, and the other bar's alone would overstate the margin
+    if {$zero} {
+        dict set result cell "n/a, limit 0"
+        return $result
+    }
+    dict set result percent [format %.1f $least]
+    dict set result cell "[format %.1f $least] %"
+    return $result
+}
+
+# Locked rows less than 5 % inside their limits, each with its reason from the margins file
+proc summary::tight {tight reasons} {
+    if {![llength $tight]} {
+        return "Every locked row with a figure and a nonzero limit lies at least 5 % inside its limit at its worst corner."
+    }
+    set sentences [list "These locked rows lie less than 5 % inside their limits at their worst corners."]
+    foreach entry $tight {
+        lassign $entry rowName margin where
+        set reason [expr {[dict exists $reasons $rowName] ? [dict get $reasons $rowName] : "no reason recorded"}]
+        if {[dict get $margin percent] eq ""} {
+            set told "misses its limit"
+        } elseif {[dict get $margin missed]} {
+            set told "misses its limit by [format %.1f [expr {abs([dict get $margin percent])}]] %"
+        } else {
+            set told "is [dict get $margin percent] % inside its limit"
+        }
+        lappend sentences "$rowName $told at $where ($reason)."
+    }
+    return [join $sentences " "]
+}
+
 proc summary::escape {text} {
     return [string map {| \\|} $text]
 }
@@ -254,7 +333,15 @@ proc summary::render {options} {
     set config [summary::config $configPath $root]
     set name [dict get $config name]
     set rows [dict get $config rows]
-    set pending [summary::pending [file join $root [dict get $options pending]]]
+    set pending [summary::reasons [file join $root [dict get $options pending]] "pending list"]
+    set marginsPath [dict get $options margins]
+    set reasons [summary::reasons [file join $root $marginsPath] "margin list"]
+    set rowNames [lmap entry $rows {dict get $entry name}]
+    foreach key [dict keys $reasons] {
+        if {$key ni $rowNames} {
+            error "$marginsPath names the row $key, which $configPath does not hold"
+        }
+    }
 
     set report [summary::report $root $build $name {name verdict checks}]
     set notRun [expr {[dict exists $report not_run] ? [dict get $report not_run] : {}}]
@@ -272,7 +359,7 @@ proc summary::render {options} {
             error "$build/spec/table.md lists [llength $table] rows, $configPath holds [llength $rows]"
         }
         foreach row [dict keys $values] {
-            if {$row ni [lmap entry $rows {dict get $entry name}]} {
+            if {$row ni $rowNames} {
                 error "$build/spec/values.csv names the row $row, which $configPath does not hold"
             }
         }
@@ -313,20 +400,22 @@ proc summary::render {options} {
     if {$schematic ne ""} {
         lappend lines "Worst and Where come from that run, with every drawn block extracted. The schematic columns come from the run at commit [dict get $options schematic-commit], on schematic netlists only."
         lappend lines ""
-        lappend lines "| Row | Figure | Limit | Worst | Where | Schematic worst | Schematic where | Unit | Status |"
-        lappend lines "|---|---|---|---|---|---|---|---|---|"
+        lappend lines "| Row | Figure | Limit | Worst | Where | Margin | Schematic worst | Schematic where | Unit | Status |"
+        lappend lines "|---|---|---|---|---|---|---|---|---|---|"
     } else {
-        lappend lines "| Row | Figure | Limit | Worst | Where | Unit | Status |"
-        lappend lines "|---|---|---|---|---|---|---|"
+        lappend lines "| Row | Figure | Limit | Worst | Where | Margin | Unit | Status |"
+        lappend lines "|---|---|---|---|---|---|---|---|"
     }
 
     set index 0
+    set tight {}
     foreach row $rows {
         set rowName [dict get $row name]
         set limit ""
         set worst ""
         set where ""
         set unit ""
+        set margin [dict create cell "" percent "" missed false]
         set reason [summary::pending_reason $pending $name $rowName]
         if {!$specRan} {
             set status "not run"
@@ -341,6 +430,9 @@ proc summary::render {options} {
             set where [dict get $entry Where]
             set unit [dict get $entry Unit]
             if {$worst ne ""} {
+                if {![string is double -strict $worst]} {
+                    error "$build/spec/table.md gives $rowName the worst value '$worst', which is no number"
+                }
                 if {![dict exists $values $rowName]} {
                     error "$build/spec/table.md gives $rowName a worst value, but values.csv holds none"
                 }
@@ -368,8 +460,13 @@ proc summary::render {options} {
             } else {
                 error "$build/report.json judges no item $rowName"
             }
+            set margin [summary::margin $limit $worst "$build/spec/table.md row $rowName"]
+            set percent [dict get $margin percent]
+            if {[dict get $row locked] && ($percent ne "" ? $percent < 5 : [dict get $margin missed])} {
+                lappend tight [list $rowName $margin $where]
+            }
         }
-        set cells [list $rowName [dict get $row figure] $limit $worst $where]
+        set cells [list $rowName [dict get $row figure] $limit $worst $where [dict get $margin cell]]
         if {$schematic ne ""} {
             lappend cells {*}[dict get $schematicWorsts $rowName]
         }
@@ -377,6 +474,15 @@ proc summary::render {options} {
         lappend lines "| [join [lmap cell $cells {summary::escape $cell}] { | }] |"
         incr index
     }
+
+    # Locked rows close to their limits
+    lappend lines ""
+    if {$specRan} {
+        lappend lines [summary::tight $tight $reasons]
+    } else {
+        lappend lines "The spec check did not run, so no row has a margin."
+    }
+
     if {[dict get $options drawn-build] ne ""} {
         lappend lines "" {*}[summary::drawn $options]
     }
@@ -443,10 +549,10 @@ proc summary::splice {readme text} {
 proc summary::main {arguments} {
     set options [dict create \
         config signoff/delay_sampler.toml build build/signoff/delay_sampler \
-        pending signoff/pending readme README.md commit "" root [pwd] \
+        pending signoff/pending margins signoff/margins readme README.md commit "" root [pwd] \
         schematic "" schematic-commit "" drawn-config "" drawn-build ""]
     if {[llength $arguments] % 2} {
-        error "options come in pairs: -config FILE -build DIR -pending FILE -readme FILE -commit HASH -root DIR"
+        error "options come in pairs: -config FILE -build DIR -pending FILE -margins FILE -readme FILE -commit HASH -root DIR"
     }
     foreach {key value} $arguments {
         set key [string trimleft $key -]

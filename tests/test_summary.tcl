@@ -2,7 +2,7 @@ set summaryCase [file join $root tests cases summary]
 set summaryWork [file join $root build tests summary]
 
 # Copies the test case into the work folder; replace maps a build file to a case file, or to "" to drop it
-proc summaryRun {{replace {}}} {
+proc summaryRun {{replace {}} {margins tests/cases/summary/margins}} {
     global root summaryCase summaryWork
     file delete -force $summaryWork
     file mkdir $summaryWork
@@ -17,7 +17,7 @@ proc summaryRun {{replace {}}} {
     set relative [string range $summaryWork [string length $root/] end]
     exec tclsh [file join $root scripts results_summary.tcl] -root $root \
         -config tests/cases/summary/delay_sampler.toml -build $relative/build \
-        -pending tests/cases/summary/pending -readme $relative/README.md -commit 0123abc
+        -pending tests/cases/summary/pending -margins $margins -readme $relative/README.md -commit 0123abc
     return [readText [file join $summaryWork README.md]]
 }
 
@@ -41,7 +41,7 @@ test "a second summary leaves the README as it was" {
     set relative build/tests/summary
     exec tclsh [file join $root scripts results_summary.tcl] -root $root \
         -config tests/cases/summary/delay_sampler.toml -build $relative/build \
-        -pending tests/cases/summary/pending -readme $relative/README.md -commit 0123abc
+        -pending tests/cases/summary/pending -margins tests/cases/summary/margins -readme $relative/README.md -commit 0123abc
     expr {[readText [file join $summaryWork README.md]] eq $first}
 }
 
@@ -91,7 +91,87 @@ test "a README without the markers fails" {
     close $handle
     fails {exec tclsh [file join $root scripts results_summary.tcl] -root $root \
         -config tests/cases/summary/delay_sampler.toml -build build/tests/summary/build \
-        -pending tests/cases/summary/pending -readme build/tests/summary/README.md -commit 0123abc} {has no line '<!-- results: begin -->'}
+        -pending tests/cases/summary/pending -margins tests/cases/summary/margins -readme build/tests/summary/README.md -commit 0123abc} {has no line '<!-- results: begin -->'}
+}
+
+# Margins of the main table
+
+# The margin cell of ROW in a summary's text
+proc marginOf {text row} {
+    if {![regexp -line "^\\| $row \\| \[^|\]* \\| \[^|\]* \\| \[^|\]* \\| \[^|\]* \\| (\[^|\]*) \\|" $text -> cell]} {
+        error "no table line for $row"
+    }
+    return $cell
+}
+
+test "a min row's margin is its worst above the limit, in percent of the limit" {
+    expr {[marginOf [summaryRun] combining_gain] eq "20.4 %"}
+}
+
+test "a max row's margin is its worst below the limit, in percent of the limit" {
+    expr {[marginOf [summaryRun] sampler_memory] eq "13.3 %"}
+}
+
+test "a missed row has a negative margin, stretch and pending rows too" {
+    set text [summaryRun]
+    expr {[marginOf $text timing_error] eq "-56.0 %" && [marginOf $text wake_up] eq "-15.0 %"
+        && [marginOf $text noise_figure] eq "-61.5 %"}
+}
+
+test "a row with a limit of 0 has a marker, and a row with no figure an empty cell" {
+    set text [summaryRun]
+    expr {[marginOf $text lo_window_order] eq "n/a, limit 0" && [marginOf $text lo_slots] eq ""
+        && [marginOf $text model_agreement] eq ""}
+}
+
+test "locked rows under 5 % are named with their reason, or with none recorded" {
+    set text [summaryRun {report.json report_close.json spec/table.md table_close.md spec/values.csv values_close.csv}]
+    expr {[marginOf $text combining_gain] eq "4.2 %" && [marginOf $text timing_error] eq "4.0 %"
+        && [marginOf $text wake_up] eq "5.0 %"
+        && [string match "*\n\nThese locked rows lie less than 5 % inside their limits at their worst corners. combining_gain is 4.2 % inside its limit at ss_cold (no reason recorded). timing_error is 4.0 % inside its limit at ss_cold code=12 (the LO pulses collapse at ss_cold). noise_figure misses its limit by 61.5 % at tt (an estimate through the static path only).\n<!-- results: end -->*" $text]}
+}
+
+test "with every locked row 5 % inside or more, one sentence says so" {
+    set text [summaryRun {report.json report_wide.json spec/table.md table_wide.md spec/values.csv values_wide.csv}]
+    expr {[marginOf $text timing_error] eq "37.5 %" && [marginOf $text wake_up] eq "35.0 %"
+        && [marginOf $text noise_figure] eq "25.0 %"
+        && [string match "*|\n\nEvery locked row with a figure and a nonzero limit lies at least 5 % inside its limit at its worst corner.\n<!-- results: end -->*" $text]}
+}
+
+test "a row with two bars takes the nearer one, in either order" {
+    set text [summaryRun {spec/table.md table_bars.md}]
+    expr {[marginOf $text combining_gain] eq "7.4 %" && [marginOf $text sampler_memory] eq "4.0 %"}
+}
+
+test "a locked row that misses a limit of 0 is named without a percentage, a project row under 5 % is not named" {
+    set text [summaryRun {spec/table.md table_bars.md}]
+    expr {[marginOf $text wake_up] eq "n/a, limit 0"
+        && [string match "*(the LO pulses collapse at ss_cold). wake_up misses its limit at tt (no reason recorded). noise_figure misses its limit by 61.5 % at tt (an estimate through the static path only).\n<!-- results: end -->*" $text]}
+}
+
+test "a run that left out spec gives no margin" {
+    set text [summaryRun {report.json report_lock_only.json spec ""}]
+    expr {[marginOf $text combining_gain] eq "" && [string match "*\n\nThe spec check did not run, so no row has a margin.\n*" $text]}
+}
+
+test "a margins file naming an unknown row fails" {
+    fails {summaryRun {} tests/cases/summary/margins_unknown} {margins_unknown names the row timing_eror, which .*delay_sampler.toml does not hold}
+}
+
+test "a margins line with no reason fails" {
+    fails {summaryRun {} tests/cases/summary/margins_no_reason} {margins_no_reason line 2: a key with no reason}
+}
+
+test "a missing margins file fails" {
+    fails {summaryRun {} tests/cases/summary/margins_missing} {margin list .*margins_missing does not exist}
+}
+
+test "a garbled limit fails" {
+    fails {summaryRun {spec/table.md table_bad_limit.md}} {row combining_gain gives the limit 'at leats 5.0'}
+}
+
+test "a garbled worst fails" {
+    fails {summaryRun {spec/table.md table_bad_worst.md}} {gives wake_up the worst value '23O', which is no number}
 }
 
 # Runs the summary with a schematic run and a drawn block's run beside the main one
@@ -113,7 +193,7 @@ proc summaryRunBeside {arguments {replace {}}} {
     set arguments [string map [list WORK $relative] $arguments]
     exec tclsh [file join $root scripts results_summary.tcl] -root $root \
         -config tests/cases/summary/delay_sampler.toml -build $relative/run \
-        -pending tests/cases/summary/pending -readme $relative/README.md -commit 0123abc {*}$arguments
+        -pending tests/cases/summary/pending -margins tests/cases/summary/margins -readme $relative/README.md -commit 0123abc {*}$arguments
     return [readText [file join $summaryWork README.md]]
 }
 
@@ -122,10 +202,10 @@ set besideDrawn {-drawn-config tests/cases/summary/sampler_array.toml -drawn-bui
 
 test "the schematic run's worst stands beside the extracted one, in both orders" {
     set text [summaryRunBeside $besideSchematic]
-    expr {[string match "*| Row | Figure | Limit | Worst | Where | Schematic worst | Schematic where | Unit | Status |*" $text]
-        && [string match "*| combining_gain | combine.gain_db | at least 5.0 | 6.02 | ss_cold | 5.98 | tt | dB | met |*" $text]
-        && [string match "*| timing_error | timing.error_ps | at most 20 | 31.2 | ss_cold code=12 | 3.8 | ss_cold code=2 | ps |*" $text]
-        && [string match "*| lo_window_order | lo.order_ps | at least 0 | 419 | ss_cold | 432 | ss_cold | ps | met |*" $text]
+    expr {[string match "*| Row | Figure | Limit | Worst | Where | Margin | Schematic worst | Schematic where | Unit | Status |*" $text]
+        && [string match "*| combining_gain | combine.gain_db | at least 5.0 | 6.02 | ss_cold | 20.4 % | 5.98 | tt | dB | met |*" $text]
+        && [string match "*| timing_error | timing.error_ps | at most 20 | 31.2 | ss_cold code=12 | -56.0 % | 3.8 | ss_cold code=2 | ps |*" $text]
+        && [string match "*| lo_window_order | lo.order_ps | at least 0 | 419 | ss_cold | n/a, limit 0 | 432 | ss_cold | ps | met |*" $text]
         && [string match "*run at commit 4567def, on schematic netlists only*" $text]}
 }
 

@@ -9,16 +9,18 @@ Text above the table stays.
 
 Commit 0123abc, run verdict: SIGNOFF FAIL delay_sampler (lock pass, spec fail; not run: logic, liberty, arcs, reference, rebuilt, goals, faults)
 
-| Row | Figure | Limit | Worst | Where | Unit | Status |
-|---|---|---|---|---|---|---|
-| combining_gain | combine.gain_db | at least 5.0 | 6.02 | ss_cold | dB | met |
-| timing_error | timing.error_ps | at most 20 | 31.2 | ss_cold code=12 | ps | pending: 31.2 ps at ss_cold: the LO pulses collapse there |
-| wake_up | wake.wake_ns | at most 200 | 230 | tt | ns | missed |
-| model_agreement | model.gain_error_db | at most 0.5 |  |  | dB | pending: not built yet: the real-number model comes later |
-| noise_figure | noise.nf_db | at most 20 | 32.3 | tt | dB | missed (stretch) |
-| lo_window_order | lo.order_ps | at least 0 | 419 | ss_cold | ps | met |
-| lo_slots | lo.slot_errors | at most 0 |  |  |  | not run |
-| sampler_memory | sampler.memory | at most 0.06 | 0.052 | tt sample 2 |  | met |
+| Row | Figure | Limit | Worst | Where | Margin | Unit | Status |
+|---|---|---|---|---|---|---|---|
+| combining_gain | combine.gain_db | at least 5.0 | 6.02 | ss_cold | 20.4 % | dB | met |
+| timing_error | timing.error_ps | at most 20 | 31.2 | ss_cold code=12 | -56.0 % | ps | pending: 31.2 ps at ss_cold: the LO pulses collapse there |
+| wake_up | wake.wake_ns | at most 200 | 230 | tt | -15.0 % | ns | missed |
+| model_agreement | model.gain_error_db | at most 0.5 |  |  |  | dB | pending: not built yet: the real-number model comes later |
+| noise_figure | noise.nf_db | at most 20 | 32.3 | tt | -61.5 % | dB | missed (stretch) |
+| lo_window_order | lo.order_ps | at least 0 | 419 | ss_cold | n/a, limit 0 | ps | met |
+| lo_slots | lo.slot_errors | at most 0 |  |  |  |  | not run |
+| sampler_memory | sampler.memory | at most 0.06 | 0.052 | tt sample 2 | 13.3 % |  | met |
+
+These locked rows lie less than 5 % inside their limits at their worst corners. timing_error misses its limit by 56.0 % at ss_cold code=12 (the LO pulses collapse at ss_cold). wake_up misses its limit by 15.0 % at tt (no reason recorded). noise_figure misses its limit by 61.5 % at tt (an estimate through the static path only).
 <!-- results: end -->
 
 Text below the table stays.
