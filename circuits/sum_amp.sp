@@ -69,12 +69,13 @@ xcnn ota_n vcasn sink_n vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 
 xskp sink_p cm_gate vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=10 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 10 units, 210 uA, gate from the CMFB
 xskn sink_n cm_gate vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=10 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 10 units, 210 uA, gate from the CMFB
 
-* output pole, about 140 MHz with the 0.5 pF load
+* output pole with the 0.5 pF load
 * The feedback and the CMFB sense the OTA's own outputs ahead of it, so the loops do not see it.
-xrop ota_p out_p vss sky130_fd_pr__res_high_po w=1 l=4.6 $ about 1.9 kohm
-xron ota_n out_n vss sky130_fd_pr__res_high_po w=1 l=4.6 $ about 1.9 kohm
-xcop out_p vss sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 $ about 0.1 pF
-xcon out_n vss sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 $ about 0.1 pF
+* The pole sets 5 to 6 dB of the alias rejection at 260 MHz and costs 0.3 to 0.4 dB at 50 MHz. The
+* resistor must stay above about 1.5 kohm, because below it the OTA sees the load and its own
+* closed-loop bandwidth falls under 210 MHz at the slow corners.
+xrop ota_p out_p vss sky130_fd_pr__res_high_po w=1 l=4.0 $ about 1.65 kohm, 110 MHz at ss_hot with its poly at its highest
+xron ota_n out_n vss sky130_fd_pr__res_high_po w=1 l=4.0 $ about 1.65 kohm, 110 MHz at ss_hot with its poly at its highest
 
 * CMFB sensing capacitors, about 32 fF
 xc1p ota_p cm_out sky130_fd_pr__cap_mim_m3_1 w=4 l=4
