@@ -74,7 +74,10 @@ proc draw_switch {name finger_width outer_metal middle_metal} {
 }
 
 draw_switch mixer_switch 14 +40 -45
-draw_switch resample_switch 16 -50 -20
+# The resampler's hold metal is anchored at the bottom and its res metal at the
+# top, so the two never run side by side. Any hold-to-res coupling across the
+# open switch leaks each new hold sample onto C_R before its resample.
+draw_switch resample_switch 16 66 -20
 
 # Switch pair: one side of one branch, antenna A on the left and antenna B
 # mirrored about x = 5, in a p+ guard ring. It sits under two array columns,
