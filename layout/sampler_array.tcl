@@ -250,18 +250,20 @@ for {set position 0} {$position <= 7} {incr position} {
         set upper [expr {15 - $lower}]
         set track_y [expr {$first_track_y + $track_pitch * $track}]
         set lower_x [column_x $lower -4.25]
+        # above row 8 the wire runs inside its column, leaving the gap free
+        set riser_x [column_x $lower -1.7]
         set upper_x [column_x $upper -5.55]
 
         gap_stub $lower 1 -4.25
         rect m4 [expr {$lower_x - 0.25}] $hold_strap_y [expr {$lower_x + 0.25}] [expr {[row_y 1] + 0.5}]
         gap_stub $lower 8 -4.25
-        rect m4 [expr {$lower_x - 0.25}] [expr {[row_y 8] - 0.5}] [expr {$lower_x + 0.25}] [expr {$track_y + 0.25}]
+        rect m4 [expr {$riser_x - 0.25}] [expr {[row_y 8] - 0.5}] [expr {$riser_x + 0.25}] [expr {$track_y + 0.25}]
         gap_stub $upper 11 -5.55
         rect m4 [expr {$upper_x - 0.25}] [expr {$track_y - 0.25}] [expr {$upper_x + 0.25}] [expr {[row_y 11] + 0.5}]
 
-        rect m3 [expr {min($lower_x, $upper_x) - 0.25}] [expr {$track_y - 0.25}] \
-            [expr {max($lower_x, $upper_x) + 0.25}] [expr {$track_y + 0.25}]
-        via3 $lower_x $track_y
+        rect m3 [expr {min($riser_x, $upper_x) - 0.25}] [expr {$track_y - 0.25}] \
+            [expr {max($riser_x, $upper_x) + 0.25}] [expr {$track_y + 0.25}]
+        via3 $riser_x $track_y
         via3 $upper_x $track_y
         incr track
     }
@@ -284,6 +286,81 @@ foreach {branch position} $branch_column {
         via4 $x $landing_y
         rect m4 [expr {$x - 0.25}] [expr {$cell_y + 14.5}] [expr {$x + 0.25}] $landing_y
         label_port res_${side}$branch m5 $x [expr {$landing_y + 2.0}]
+    }
+}
+
+# Cross coupling
+#
+# The open resample switch couples each hold node to its own res node. To
+# cancel the differential part, hold_an and hold_bn get the same coupling to
+# res_p as hold_ap and hold_bp have, and the n side mirrors it onto res_n.
+# Each wire leaves its track down the gap beside its upper column, drops to
+# metal2 between rows 0 and 1, and rises into a metal4 plate in the switch
+# pair right of the res_p riser. A metal5 flag on the riser covers both
+# plates, and the plate lengths set the couplings.
+set plate_bottom_a -24.0
+set plate_bottom_b -25.6
+set plate_top -10.2
+set drop_y 3.3
+set rise_y -11.8
+set bend_low 7.84
+set bend_high 55.22
+
+proc side_rect {side layer x1 y1 x2 y2} {
+    if {$side eq "n"} {
+        set left [mirror $x2]
+        set x2 [mirror $x1]
+        set x1 $left
+    }
+    rect $layer $x1 $y1 $x2 $y2
+}
+
+proc side_via {side layer x y} {
+    if {$side eq "n"} { set x [mirror $x] }
+    $layer $x $y
+}
+
+# Down the gap left of column x0, clear of the row 8 and row 1 stubs and of
+# the gap wire below row 1, then in metal2 to x_down and on to x_up
+proc gap_drop {side x0 track x_down x_up} {
+    global drop_y rise_y bend_low bend_high
+    side_rect $side m4 [expr {$x0 - 5.45}] $bend_high [expr {$x0 - 5.15}] [expr {$track + 0.25}]
+    side_rect $side m4 [expr {$x0 - 5.15}] $bend_low [expr {$x0 - 4.85}] [expr {$bend_high + 0.3}]
+    side_rect $side m4 [expr {$x0 - 5.7}] $bend_low [expr {$x0 - 4.85}] [expr {$bend_low + 0.3}]
+    side_rect $side m4 [expr {$x0 - 5.7}] [expr {$drop_y - 0.3}] [expr {$x0 - 5.4}] [expr {$bend_low + 0.3}]
+    side_via $side via4to2 [expr {$x0 - 5.55}] $drop_y
+    side_rect $side m2 [expr {min($x0 - 5.7, $x_down - 0.15)}] [expr {$drop_y - 0.15}] \
+        [expr {max($x0 - 5.4, $x_down + 0.15)}] [expr {$drop_y + 0.15}]
+    side_rect $side m2 [expr {$x_down - 0.15}] [expr {$rise_y - 0.15}] [expr {$x_down + 0.15}] $drop_y
+    side_rect $side m2 [expr {min($x_down, $x_up) - 0.15}] [expr {$rise_y - 0.15}] \
+        [expr {max($x_down, $x_up) + 0.15}] [expr {$rise_y + 0.15}]
+    side_via $side via4to2 $x_up $rise_y
+}
+
+foreach {branch position} $branch_column {
+    set x0 [expr {$column_pitch * $position}]
+    foreach side {p n} {
+        # hold_an takes track 2 P + 1, hold_ap track 2 P, and B the next two
+        set track_a [expr {$first_track_y + $track_pitch * (2 * $position + ($side eq "p"))}]
+        set track_b [expr {$track_a + 2 * $track_pitch}]
+
+        # antenna A
+        gap_drop $side $x0 $track_a [expr {$x0 - 5.55}] [expr {$x0 + 0.7}]
+        side_rect $side m4 [expr {$x0 + 0.16}] $plate_bottom_a [expr {$x0 + 2.1}] $plate_top
+
+        # hold_ap starts one track lower, so its drop is 1.6 um short. This stub
+        # makes that up, or hold_ap3 and hold_an3 would differ by over 1 fF.
+        if {$side eq "n"} {
+            side_rect $side m2 [expr {$x0 - 5.7}] [expr {$rise_y - 1.75}] [expr {$x0 - 5.4}] $rise_y
+        }
+
+        # antenna B
+        gap_drop $side [expr {$x0 + 10.0}] $track_b [expr {$x0 + 4.45}] [expr {$x0 + 3.8}]
+        side_rect $side m4 [expr {$x0 + 2.9}] $plate_bottom_b [expr {$x0 + 4.9}] $plate_top
+
+        # res flag
+        side_rect $side m5 [expr {$x0 - 1.53}] [expr {$plate_bottom_a + 0.4}] [expr {$x0 + 2.5}] $plate_top
+        side_rect $side m5 [expr {$x0 + 2.5}] [expr {$plate_bottom_b + 0.4}] [expr {$x0 + 4.75}] $plate_top
     }
 }
 
