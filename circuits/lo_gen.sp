@@ -54,13 +54,16 @@ xp1e p1 s_n vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.
 .ends
 
 * pulse gate: the phases sit next to the output, the window bits at the bottom
-* The window pull-ups only hold an idle output high, so they are minimum size.
-.subckt lo_nand4 s e w1 w0 y vdd vss wn=2 wp=3
+* A pulse starts as s rises and ends as e falls, so only the e pull-up shapes it. The window pull-ups
+* and, in the antenna gates, the s pull-up only hold an idle output high and are minimum size; a
+* full-size s pull-up fights the pull-down at the start of every pulse and loads s at 1 GHz. The
+* resample gates keep a full-size s pull-up (ws), since their narrow pulse is timed with it.
+.subckt lo_nand4 s e w1 w0 y vdd vss wn=2 wp=3 ws=0.42
 xns y s m1 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
 xne m1 e m2 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
 xnw1 m2 w1 m3 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
 xnw0 m3 w0 vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
-xps y s vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+xps y s vdd vdd sky130_fd_pr__pfet_01v8 w={ws} l=0.15 ad={ws*0.29} as={ws*0.29} pd={2*ws+0.58} ps={2*ws+0.58}
 xpe y e vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
 xpw1 y w1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpw0 y w0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -186,27 +189,29 @@ xsyncq sync1 rel_q rel_q_n e1 e3 vddl vss lo_dff $ release chain, timing set by 
 * Stage one turns by q0 and stage two by 2 q1, so sa, eba, sba and ea are phases q, q+1, q+2, q-1.
 * Every phase buffer sees one selected and one idle input here whatever the code, and every phase
 * passes the same two gates in the same transistor positions for every code. PMOS three times the
-* NMOS keeps the duty cycle at ss_cold, where the series PMOS pair is the slow edge.
+* NMOS keeps the duty cycle at ss_cold, where the series PMOS pair is the slow edge. The S and
+* S-bar outputs carry only the pulse gates' pull-downs and holders, so their second stage is
+* smaller than the E one.
 * The odd first-stage nodes also carry the ring-clock copy; S and S-bar always come from the even
 * nodes and E and E-bar from the odd ones, so the load difference is the same for every code.
-xra10 ph0 ph1 qa0 qa0_n ra10 vddl vss lo_mux2s wn=1.2 wp=3.6 $ two second-stage inputs and, on odd nodes, a clock copy
-xra11 ph1 ph2 qa0 qa0_n ra11 vddl vss lo_mux2s wn=1.2 wp=3.6 $ two second-stage inputs and, on odd nodes, a clock copy
-xra12 ph2 ph3 qa0 qa0_n ra12 vddl vss lo_mux2s wn=1.2 wp=3.6 $ two second-stage inputs and, on odd nodes, a clock copy
-xra13 ph3 ph0 qa0 qa0_n ra13 vddl vss lo_mux2s wn=1.2 wp=3.6 $ two second-stage inputs and, on odd nodes, a clock copy
-xra20 ra10 ra12 qa1 qa1_n sa vddl vss lo_mux2i wn=1.5 wp=4.5 $ four pulse gates of 1.5 um inputs
-xra21 ra11 ra13 qa1 qa1_n eba vddl vss lo_mux2i wn=1.5 wp=4.5 $ four pulse gates of 1.5 um inputs
-xra22 ra12 ra10 qa1 qa1_n sba vddl vss lo_mux2i wn=1.5 wp=4.5 $ four pulse gates of 1.5 um inputs
-xra23 ra13 ra11 qa1 qa1_n ea vddl vss lo_mux2i wn=1.5 wp=4.5 $ four pulse gates of 1.5 um inputs
+xra10 ph0 ph1 qa0 qa0_n ra10 vddl vss lo_mux2s wn=1 wp=3 $ two second-stage inputs and, on odd nodes, a clock copy
+xra11 ph1 ph2 qa0 qa0_n ra11 vddl vss lo_mux2s wn=1 wp=3 $ two second-stage inputs and, on odd nodes, a clock copy
+xra12 ph2 ph3 qa0 qa0_n ra12 vddl vss lo_mux2s wn=1 wp=3 $ two second-stage inputs and, on odd nodes, a clock copy
+xra13 ph3 ph0 qa0 qa0_n ra13 vddl vss lo_mux2s wn=1 wp=3 $ two second-stage inputs and, on odd nodes, a clock copy
+xra20 ra10 ra12 qa1 qa1_n sa vddl vss lo_mux2i wn=1 wp=3 $ four pulse-gate s inputs of 1.5 um
+xra21 ra11 ra13 qa1 qa1_n eba vddl vss lo_mux2i wn=1.2 wp=3.6 $ four pulse-gate e inputs of 2.6 um
+xra22 ra12 ra10 qa1 qa1_n sba vddl vss lo_mux2i wn=1 wp=3 $ four pulse-gate s inputs of 1.5 um
+xra23 ra13 ra11 qa1 qa1_n ea vddl vss lo_mux2i wn=1.2 wp=3.6 $ four pulse-gate e inputs of 2.6 um
 
 * antenna B phase rotator
-xrb10 ph0 ph1 qb0 qb0_n rb10 vddl vss lo_mux2s wn=1.2 wp=3.6 $ two second-stage inputs and, on odd nodes, a clock copy
-xrb11 ph1 ph2 qb0 qb0_n rb11 vddl vss lo_mux2s wn=1.2 wp=3.6 $ two second-stage inputs and, on odd nodes, a clock copy
-xrb12 ph2 ph3 qb0 qb0_n rb12 vddl vss lo_mux2s wn=1.2 wp=3.6 $ two second-stage inputs and, on odd nodes, a clock copy
-xrb13 ph3 ph0 qb0 qb0_n rb13 vddl vss lo_mux2s wn=1.2 wp=3.6 $ two second-stage inputs and, on odd nodes, a clock copy
-xrb20 rb10 rb12 qb1 qb1_n sb vddl vss lo_mux2i wn=1.5 wp=4.5 $ four pulse gates of 1.5 um inputs
-xrb21 rb11 rb13 qb1 qb1_n ebb vddl vss lo_mux2i wn=1.5 wp=4.5 $ four pulse gates of 1.5 um inputs
-xrb22 rb12 rb10 qb1 qb1_n sbb vddl vss lo_mux2i wn=1.5 wp=4.5 $ four pulse gates of 1.5 um inputs
-xrb23 rb13 rb11 qb1 qb1_n eb vddl vss lo_mux2i wn=1.5 wp=4.5 $ four pulse gates of 1.5 um inputs
+xrb10 ph0 ph1 qb0 qb0_n rb10 vddl vss lo_mux2s wn=1 wp=3 $ two second-stage inputs and, on odd nodes, a clock copy
+xrb11 ph1 ph2 qb0 qb0_n rb11 vddl vss lo_mux2s wn=1 wp=3 $ two second-stage inputs and, on odd nodes, a clock copy
+xrb12 ph2 ph3 qb0 qb0_n rb12 vddl vss lo_mux2s wn=1 wp=3 $ two second-stage inputs and, on odd nodes, a clock copy
+xrb13 ph3 ph0 qb0 qb0_n rb13 vddl vss lo_mux2s wn=1 wp=3 $ two second-stage inputs and, on odd nodes, a clock copy
+xrb20 rb10 rb12 qb1 qb1_n sb vddl vss lo_mux2i wn=1 wp=3 $ four pulse-gate s inputs of 1.5 um
+xrb21 rb11 rb13 qb1 qb1_n ebb vddl vss lo_mux2i wn=1.2 wp=3.6 $ four pulse-gate e inputs of 2.6 um
+xrb22 rb12 rb10 qb1 qb1_n sbb vddl vss lo_mux2i wn=1 wp=3 $ four pulse-gate s inputs of 1.5 um
+xrb23 rb13 rb11 qb1 qb1_n eb vddl vss lo_mux2i wn=1.2 wp=3.6 $ four pulse-gate e inputs of 2.6 um
 
 * resample phases through a copy of the rotator, wider for the heavier load, its select tied
 * sr is /Q one inverter late and er is /I from the phase buffers, so the resample pulse is the
@@ -243,7 +248,7 @@ xdum_rs15p vddl rs15 vddl vddl sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.7
 * eba all carry four pulse gates only.
 * The ring steps one inverter after /E falls and the second register two inverters after /E
 * rises, so each window changes only after the pulses it ended have ended at their own gates.
-xcka ra11 ra13 qa1 qa1_n cka_x vddl vss lo_mux2i wn=2 wp=6 $ two inverter inputs only
+xcka ra11 ra13 qa1 qa1_n cka_x vddl vss lo_mux2i wn=1.2 wp=3.6 $ two inverter inputs only
 xcka_i cka_x cka vddl vss lo_inv wn=2 wp=4 $ eight flop clocks and an inverter
 xcka_n cka cka_n vddl vss lo_inv wn=2 wp=4 $ eight flop clocks
 xrel_a rel_h rel_a qa1 qa1_n vddl vss lo_tg $ static release select, minimum
@@ -258,12 +263,12 @@ xda0_r ja1_n da0 rel_a rel_a_n vddl vss lo_tg $ load or shift select, minimum
 xda0_p ma1 da0 rel_a_n rel_a vddl vss lo_tg $ load or shift select, minimum
 xda1_r ja0 da1 rel_a rel_a_n vddl vss lo_tg $ load or shift select, minimum
 xda1_p mxa da1 rel_a_n rel_a vddl vss lo_tg $ load or shift select, minimum
-xfa0 da0 ja0 ja0_n cka cka_n vddl vss lo_dff wn=2 wp=4 wm=1 ws=1.5 $ two pulse-gate window inputs and a register input
-xfa1 da1 ja1 ja1_n cka cka_n vddl vss lo_dff wn=2 wp=4 wm=1 ws=1.5 $ two pulse-gate window inputs and a register input
-xfpa0 ja1 wpa0_n wpa0 cka_n cka vddl vss lo_dff wn=2 wp=4 wm=1 ws=1.5 $ four pulse-gate window inputs
-xfpa1 ja0 wpa1 wpa1_n cka_n cka vddl vss lo_dff wn=2 wp=4 wm=1 ws=1.5 $ four pulse-gate window inputs
+xfa0 da0 ja0 ja0_n cka cka_n vddl vss lo_dff wn=2 wp=4 wm=1 ws=1 $ two pulse-gate window inputs and a register input
+xfa1 da1 ja1 ja1_n cka cka_n vddl vss lo_dff wn=2 wp=4 wm=1 ws=1 $ two pulse-gate window inputs and a register input
+xfpa0 ja1 wpa0_n wpa0 cka_n cka vddl vss lo_dff wn=2 wp=4 wm=1 ws=1 $ four pulse-gate window inputs
+xfpa1 ja0 wpa1 wpa1_n cka_n cka vddl vss lo_dff wn=2 wp=4 wm=1 ws=1 $ four pulse-gate window inputs
 
-xckb rb11 rb13 qb1 qb1_n ckb_x vddl vss lo_mux2i wn=2 wp=6 $ two inverter inputs only
+xckb rb11 rb13 qb1 qb1_n ckb_x vddl vss lo_mux2i wn=1.2 wp=3.6 $ two inverter inputs only
 xckb_i ckb_x ckb vddl vss lo_inv wn=2 wp=4 $ eight flop clocks and an inverter
 xckb_n ckb ckb_n vddl vss lo_inv wn=2 wp=4 $ eight flop clocks
 xrel_b rel_h rel_b qb1 qb1_n vddl vss lo_tg $ static release select, minimum
@@ -278,10 +283,10 @@ xdb0_r jb1_n db0 rel_b rel_b_n vddl vss lo_tg $ load or shift select, minimum
 xdb0_p mb1 db0 rel_b_n rel_b vddl vss lo_tg $ load or shift select, minimum
 xdb1_r jb0 db1 rel_b rel_b_n vddl vss lo_tg $ load or shift select, minimum
 xdb1_p mxb db1 rel_b_n rel_b vddl vss lo_tg $ load or shift select, minimum
-xfb0 db0 jb0 jb0_n ckb ckb_n vddl vss lo_dff wn=2 wp=4 wm=1 ws=1.5 $ two pulse-gate window inputs and a register input
-xfb1 db1 jb1 jb1_n ckb ckb_n vddl vss lo_dff wn=2 wp=4 wm=1 ws=1.5 $ two pulse-gate window inputs and a register input
-xfpb0 jb1 wpb0_n wpb0 ckb_n ckb vddl vss lo_dff wn=2 wp=4 wm=1 ws=1.5 $ four pulse-gate window inputs
-xfpb1 jb0 wpb1 wpb1_n ckb_n ckb vddl vss lo_dff wn=2 wp=4 wm=1 ws=1.5 $ four pulse-gate window inputs
+xfb0 db0 jb0 jb0_n ckb ckb_n vddl vss lo_dff wn=2 wp=4 wm=1 ws=1 $ two pulse-gate window inputs and a register input
+xfb1 db1 jb1 jb1_n ckb ckb_n vddl vss lo_dff wn=2 wp=4 wm=1 ws=1 $ two pulse-gate window inputs and a register input
+xfpb0 jb1 wpb0_n wpb0 ckb_n ckb vddl vss lo_dff wn=2 wp=4 wm=1 ws=1 $ four pulse-gate window inputs
+xfpb1 jb0 wpb1 wpb1_n ckb_n ckb vddl vss lo_dff wn=2 wp=4 wm=1 ws=1 $ four pulse-gate window inputs
 
 * resample ring, preset to branch 1 (m = 3)
 * It steps when er falls, right after a resample pulse, three quarters of a cycle before the next.
@@ -301,82 +306,86 @@ xcm1 jr1 jr0_n cm_ph1 vddl vss lo_nor2 wn=1 wp=4 $ two 1 um CMFB switches and a 
 xcm2 jr1_n jr0 cm_ph2 vddl vss lo_nor2 wn=1 wp=4 $ two 1 um CMFB switches and a resample window
 
 * antenna pulse gates and drivers
-* The pulse gates stay small to keep the 1 GHz phase load low, so each drives a two-inverter
-* taper into its switch driver.
-xga_p0 sa ea wpa1_n wpa0_n ga_p0 vddl vss lo_nand4 wn=1.5 wp=2.5 $ drives a 1/2 um taper; small, to keep the 1 GHz phase load low
-xga_n0 sba eba ja1_n ja0_n ga_n0 vddl vss lo_nand4 wn=1.5 wp=2.5 $ drives a 1/2 um taper; small, to keep the 1 GHz phase load low
-xga_p1 sa ea wpa1_n wpa0 ga_p1 vddl vss lo_nand4 wn=1.5 wp=2.5 $ drives a 1/2 um taper; small, to keep the 1 GHz phase load low
-xga_n1 sba eba ja1_n ja0 ga_n1 vddl vss lo_nand4 wn=1.5 wp=2.5 $ drives a 1/2 um taper; small, to keep the 1 GHz phase load low
-xga_p2 sa ea wpa1 wpa0 ga_p2 vddl vss lo_nand4 wn=1.5 wp=2.5 $ drives a 1/2 um taper; small, to keep the 1 GHz phase load low
-xga_n2 sba eba ja1 ja0 ga_n2 vddl vss lo_nand4 wn=1.5 wp=2.5 $ drives a 1/2 um taper; small, to keep the 1 GHz phase load low
-xga_p3 sa ea wpa1 wpa0_n ga_p3 vddl vss lo_nand4 wn=1.5 wp=2.5 $ drives a 1/2 um taper; small, to keep the 1 GHz phase load low
-xga_n3 sba eba ja1 ja0_n ga_n3 vddl vss lo_nand4 wn=1.5 wp=2.5 $ drives a 1/2 um taper; small, to keep the 1 GHz phase load low
-xgb_p0 sb eb wpb1_n wpb0_n gb_p0 vddl vss lo_nand4 wn=1.5 wp=2.5 $ drives a 1/2 um taper; small, to keep the 1 GHz phase load low
-xgb_n0 sbb ebb jb1_n jb0_n gb_n0 vddl vss lo_nand4 wn=1.5 wp=2.5 $ drives a 1/2 um taper; small, to keep the 1 GHz phase load low
-xgb_p1 sb eb wpb1_n wpb0 gb_p1 vddl vss lo_nand4 wn=1.5 wp=2.5 $ drives a 1/2 um taper; small, to keep the 1 GHz phase load low
-xgb_n1 sbb ebb jb1_n jb0 gb_n1 vddl vss lo_nand4 wn=1.5 wp=2.5 $ drives a 1/2 um taper; small, to keep the 1 GHz phase load low
-xgb_p2 sb eb wpb1 wpb0 gb_p2 vddl vss lo_nand4 wn=1.5 wp=2.5 $ drives a 1/2 um taper; small, to keep the 1 GHz phase load low
-xgb_n2 sbb ebb jb1 jb0 gb_n2 vddl vss lo_nand4 wn=1.5 wp=2.5 $ drives a 1/2 um taper; small, to keep the 1 GHz phase load low
-xgb_p3 sb eb wpb1 wpb0_n gb_p3 vddl vss lo_nand4 wn=1.5 wp=2.5 $ drives a 1/2 um taper; small, to keep the 1 GHz phase load low
-xgb_n3 sbb ebb jb1 jb0_n gb_n3 vddl vss lo_nand4 wn=1.5 wp=2.5 $ drives a 1/2 um taper; small, to keep the 1 GHz phase load low
+* The pulse gates stay small to keep the 1 GHz phase load low, so each drives a two-stage taper
+* into its switch driver.
+xga_p0 sa ea wpa1_n wpa0_n ga_p0 vddl vss lo_nand4 wn=1.1 wp=1.5 $ drives a 2/2 um taper gate; small, to keep the 1 GHz phase load low
+xga_n0 sba eba ja1_n ja0_n ga_n0 vddl vss lo_nand4 wn=1.1 wp=1.5 $ drives a 2/2 um taper gate; small, to keep the 1 GHz phase load low
+xga_p1 sa ea wpa1_n wpa0 ga_p1 vddl vss lo_nand4 wn=1.1 wp=1.5 $ drives a 2/2 um taper gate; small, to keep the 1 GHz phase load low
+xga_n1 sba eba ja1_n ja0 ga_n1 vddl vss lo_nand4 wn=1.1 wp=1.5 $ drives a 2/2 um taper gate; small, to keep the 1 GHz phase load low
+xga_p2 sa ea wpa1 wpa0 ga_p2 vddl vss lo_nand4 wn=1.1 wp=1.5 $ drives a 2/2 um taper gate; small, to keep the 1 GHz phase load low
+xga_n2 sba eba ja1 ja0 ga_n2 vddl vss lo_nand4 wn=1.1 wp=1.5 $ drives a 2/2 um taper gate; small, to keep the 1 GHz phase load low
+xga_p3 sa ea wpa1 wpa0_n ga_p3 vddl vss lo_nand4 wn=1.1 wp=1.5 $ drives a 2/2 um taper gate; small, to keep the 1 GHz phase load low
+xga_n3 sba eba ja1 ja0_n ga_n3 vddl vss lo_nand4 wn=1.1 wp=1.5 $ drives a 2/2 um taper gate; small, to keep the 1 GHz phase load low
+xgb_p0 sb eb wpb1_n wpb0_n gb_p0 vddl vss lo_nand4 wn=1.1 wp=1.5 $ drives a 2/2 um taper gate; small, to keep the 1 GHz phase load low
+xgb_n0 sbb ebb jb1_n jb0_n gb_n0 vddl vss lo_nand4 wn=1.1 wp=1.5 $ drives a 2/2 um taper gate; small, to keep the 1 GHz phase load low
+xgb_p1 sb eb wpb1_n wpb0 gb_p1 vddl vss lo_nand4 wn=1.1 wp=1.5 $ drives a 2/2 um taper gate; small, to keep the 1 GHz phase load low
+xgb_n1 sbb ebb jb1_n jb0 gb_n1 vddl vss lo_nand4 wn=1.1 wp=1.5 $ drives a 2/2 um taper gate; small, to keep the 1 GHz phase load low
+xgb_p2 sb eb wpb1 wpb0 gb_p2 vddl vss lo_nand4 wn=1.1 wp=1.5 $ drives a 2/2 um taper gate; small, to keep the 1 GHz phase load low
+xgb_n2 sbb ebb jb1 jb0 gb_n2 vddl vss lo_nand4 wn=1.1 wp=1.5 $ drives a 2/2 um taper gate; small, to keep the 1 GHz phase load low
+xgb_p3 sb eb wpb1 wpb0_n gb_p3 vddl vss lo_nand4 wn=1.1 wp=1.5 $ drives a 2/2 um taper gate; small, to keep the 1 GHz phase load low
+xgb_n3 sbb ebb jb1 jb0_n gb_n3 vddl vss lo_nand4 wn=1.1 wp=1.5 $ drives a 2/2 um taper gate; small, to keep the 1 GHz phase load low
 
 * 12 um of PMOS takes two 28 um mixer gates to vdd inside a quarter at ss_cold.
-xrst_drv rel_g_n drv_rst_n vddl vss lo_inv wn=2 wp=4 $ twenty driver gates
-xda_p0_b1 ga_p0 ga_p0_1 vddl vss lo_inv wn=1 wp=2 $ taper, first stage
+* An antenna switch's reset enters at its first taper stage, so that its driver pulls down through
+* one device instead of a stack behind the reset. The hvt header already removes the drivers'
+* leakage in power-down, so they are standard Vt.
+xrst_drv rel_g_n drv_rst_n vddl vss lo_inv wn=2 wp=4 $ sixteen taper gates and four resample drivers
+xda_p0_b1 ga_p0 drv_rst_n ga_p0_1 vddl vss lo_nand2 wn=2 wp=2 $ taper, first stage; closes the switch in reset
 xda_p0_b2 ga_p0_1 ga_p0_2 vddl vss lo_inv wn=3 wp=6 $ taper, drives the driver
-xda_p0 ga_p0_2 drv_rst_n lo_ap0 vddl vss lo_drv $ two 28 um mixer gates
-xda_p1_b1 ga_p1 ga_p1_1 vddl vss lo_inv wn=1 wp=2 $ taper, first stage
+xda_p0 ga_p0_2 lo_ap0 vddl vss lo_inv wn=8 wp=12 $ two 28 um mixer gates; the pull-down ends the pulse
+xda_p1_b1 ga_p1 drv_rst_n ga_p1_1 vddl vss lo_nand2 wn=2 wp=2 $ taper, first stage; closes the switch in reset
 xda_p1_b2 ga_p1_1 ga_p1_2 vddl vss lo_inv wn=3 wp=6 $ taper, drives the driver
-xda_p1 ga_p1_2 drv_rst_n lo_ap1 vddl vss lo_drv $ two 28 um mixer gates
-xda_p2_b1 ga_p2 ga_p2_1 vddl vss lo_inv wn=1 wp=2 $ taper, first stage
+xda_p1 ga_p1_2 lo_ap1 vddl vss lo_inv wn=8 wp=12 $ two 28 um mixer gates; the pull-down ends the pulse
+xda_p2_b1 ga_p2 drv_rst_n ga_p2_1 vddl vss lo_nand2 wn=2 wp=2 $ taper, first stage; closes the switch in reset
 xda_p2_b2 ga_p2_1 ga_p2_2 vddl vss lo_inv wn=3 wp=6 $ taper, drives the driver
-xda_p2 ga_p2_2 drv_rst_n lo_ap2 vddl vss lo_drv $ two 28 um mixer gates
-xda_p3_b1 ga_p3 ga_p3_1 vddl vss lo_inv wn=1 wp=2 $ taper, first stage
+xda_p2 ga_p2_2 lo_ap2 vddl vss lo_inv wn=8 wp=12 $ two 28 um mixer gates; the pull-down ends the pulse
+xda_p3_b1 ga_p3 drv_rst_n ga_p3_1 vddl vss lo_nand2 wn=2 wp=2 $ taper, first stage; closes the switch in reset
 xda_p3_b2 ga_p3_1 ga_p3_2 vddl vss lo_inv wn=3 wp=6 $ taper, drives the driver
-xda_p3 ga_p3_2 drv_rst_n lo_ap3 vddl vss lo_drv $ two 28 um mixer gates
-xda_n0_b1 ga_n0 ga_n0_1 vddl vss lo_inv wn=1 wp=2 $ taper, first stage
+xda_p3 ga_p3_2 lo_ap3 vddl vss lo_inv wn=8 wp=12 $ two 28 um mixer gates; the pull-down ends the pulse
+xda_n0_b1 ga_n0 drv_rst_n ga_n0_1 vddl vss lo_nand2 wn=2 wp=2 $ taper, first stage; closes the switch in reset
 xda_n0_b2 ga_n0_1 ga_n0_2 vddl vss lo_inv wn=3 wp=6 $ taper, drives the driver
-xda_n0 ga_n0_2 drv_rst_n lo_an0 vddl vss lo_drv $ two 28 um mixer gates
-xda_n1_b1 ga_n1 ga_n1_1 vddl vss lo_inv wn=1 wp=2 $ taper, first stage
+xda_n0 ga_n0_2 lo_an0 vddl vss lo_inv wn=8 wp=12 $ two 28 um mixer gates; the pull-down ends the pulse
+xda_n1_b1 ga_n1 drv_rst_n ga_n1_1 vddl vss lo_nand2 wn=2 wp=2 $ taper, first stage; closes the switch in reset
 xda_n1_b2 ga_n1_1 ga_n1_2 vddl vss lo_inv wn=3 wp=6 $ taper, drives the driver
-xda_n1 ga_n1_2 drv_rst_n lo_an1 vddl vss lo_drv $ two 28 um mixer gates
-xda_n2_b1 ga_n2 ga_n2_1 vddl vss lo_inv wn=1 wp=2 $ taper, first stage
+xda_n1 ga_n1_2 lo_an1 vddl vss lo_inv wn=8 wp=12 $ two 28 um mixer gates; the pull-down ends the pulse
+xda_n2_b1 ga_n2 drv_rst_n ga_n2_1 vddl vss lo_nand2 wn=2 wp=2 $ taper, first stage; closes the switch in reset
 xda_n2_b2 ga_n2_1 ga_n2_2 vddl vss lo_inv wn=3 wp=6 $ taper, drives the driver
-xda_n2 ga_n2_2 drv_rst_n lo_an2 vddl vss lo_drv $ two 28 um mixer gates
-xda_n3_b1 ga_n3 ga_n3_1 vddl vss lo_inv wn=1 wp=2 $ taper, first stage
+xda_n2 ga_n2_2 lo_an2 vddl vss lo_inv wn=8 wp=12 $ two 28 um mixer gates; the pull-down ends the pulse
+xda_n3_b1 ga_n3 drv_rst_n ga_n3_1 vddl vss lo_nand2 wn=2 wp=2 $ taper, first stage; closes the switch in reset
 xda_n3_b2 ga_n3_1 ga_n3_2 vddl vss lo_inv wn=3 wp=6 $ taper, drives the driver
-xda_n3 ga_n3_2 drv_rst_n lo_an3 vddl vss lo_drv $ two 28 um mixer gates
-xdb_p0_b1 gb_p0 gb_p0_1 vddl vss lo_inv wn=1 wp=2 $ taper, first stage
+xda_n3 ga_n3_2 lo_an3 vddl vss lo_inv wn=8 wp=12 $ two 28 um mixer gates; the pull-down ends the pulse
+xdb_p0_b1 gb_p0 drv_rst_n gb_p0_1 vddl vss lo_nand2 wn=2 wp=2 $ taper, first stage; closes the switch in reset
 xdb_p0_b2 gb_p0_1 gb_p0_2 vddl vss lo_inv wn=3 wp=6 $ taper, drives the driver
-xdb_p0 gb_p0_2 drv_rst_n lo_bp0 vddl vss lo_drv $ two 28 um mixer gates
-xdb_p1_b1 gb_p1 gb_p1_1 vddl vss lo_inv wn=1 wp=2 $ taper, first stage
+xdb_p0 gb_p0_2 lo_bp0 vddl vss lo_inv wn=8 wp=12 $ two 28 um mixer gates; the pull-down ends the pulse
+xdb_p1_b1 gb_p1 drv_rst_n gb_p1_1 vddl vss lo_nand2 wn=2 wp=2 $ taper, first stage; closes the switch in reset
 xdb_p1_b2 gb_p1_1 gb_p1_2 vddl vss lo_inv wn=3 wp=6 $ taper, drives the driver
-xdb_p1 gb_p1_2 drv_rst_n lo_bp1 vddl vss lo_drv $ two 28 um mixer gates
-xdb_p2_b1 gb_p2 gb_p2_1 vddl vss lo_inv wn=1 wp=2 $ taper, first stage
+xdb_p1 gb_p1_2 lo_bp1 vddl vss lo_inv wn=8 wp=12 $ two 28 um mixer gates; the pull-down ends the pulse
+xdb_p2_b1 gb_p2 drv_rst_n gb_p2_1 vddl vss lo_nand2 wn=2 wp=2 $ taper, first stage; closes the switch in reset
 xdb_p2_b2 gb_p2_1 gb_p2_2 vddl vss lo_inv wn=3 wp=6 $ taper, drives the driver
-xdb_p2 gb_p2_2 drv_rst_n lo_bp2 vddl vss lo_drv $ two 28 um mixer gates
-xdb_p3_b1 gb_p3 gb_p3_1 vddl vss lo_inv wn=1 wp=2 $ taper, first stage
+xdb_p2 gb_p2_2 lo_bp2 vddl vss lo_inv wn=8 wp=12 $ two 28 um mixer gates; the pull-down ends the pulse
+xdb_p3_b1 gb_p3 drv_rst_n gb_p3_1 vddl vss lo_nand2 wn=2 wp=2 $ taper, first stage; closes the switch in reset
 xdb_p3_b2 gb_p3_1 gb_p3_2 vddl vss lo_inv wn=3 wp=6 $ taper, drives the driver
-xdb_p3 gb_p3_2 drv_rst_n lo_bp3 vddl vss lo_drv $ two 28 um mixer gates
-xdb_n0_b1 gb_n0 gb_n0_1 vddl vss lo_inv wn=1 wp=2 $ taper, first stage
+xdb_p3 gb_p3_2 lo_bp3 vddl vss lo_inv wn=8 wp=12 $ two 28 um mixer gates; the pull-down ends the pulse
+xdb_n0_b1 gb_n0 drv_rst_n gb_n0_1 vddl vss lo_nand2 wn=2 wp=2 $ taper, first stage; closes the switch in reset
 xdb_n0_b2 gb_n0_1 gb_n0_2 vddl vss lo_inv wn=3 wp=6 $ taper, drives the driver
-xdb_n0 gb_n0_2 drv_rst_n lo_bn0 vddl vss lo_drv $ two 28 um mixer gates
-xdb_n1_b1 gb_n1 gb_n1_1 vddl vss lo_inv wn=1 wp=2 $ taper, first stage
+xdb_n0 gb_n0_2 lo_bn0 vddl vss lo_inv wn=8 wp=12 $ two 28 um mixer gates; the pull-down ends the pulse
+xdb_n1_b1 gb_n1 drv_rst_n gb_n1_1 vddl vss lo_nand2 wn=2 wp=2 $ taper, first stage; closes the switch in reset
 xdb_n1_b2 gb_n1_1 gb_n1_2 vddl vss lo_inv wn=3 wp=6 $ taper, drives the driver
-xdb_n1 gb_n1_2 drv_rst_n lo_bn1 vddl vss lo_drv $ two 28 um mixer gates
-xdb_n2_b1 gb_n2 gb_n2_1 vddl vss lo_inv wn=1 wp=2 $ taper, first stage
+xdb_n1 gb_n1_2 lo_bn1 vddl vss lo_inv wn=8 wp=12 $ two 28 um mixer gates; the pull-down ends the pulse
+xdb_n2_b1 gb_n2 drv_rst_n gb_n2_1 vddl vss lo_nand2 wn=2 wp=2 $ taper, first stage; closes the switch in reset
 xdb_n2_b2 gb_n2_1 gb_n2_2 vddl vss lo_inv wn=3 wp=6 $ taper, drives the driver
-xdb_n2 gb_n2_2 drv_rst_n lo_bn2 vddl vss lo_drv $ two 28 um mixer gates
-xdb_n3_b1 gb_n3 gb_n3_1 vddl vss lo_inv wn=1 wp=2 $ taper, first stage
+xdb_n2 gb_n2_2 lo_bn2 vddl vss lo_inv wn=8 wp=12 $ two 28 um mixer gates; the pull-down ends the pulse
+xdb_n3_b1 gb_n3 drv_rst_n gb_n3_1 vddl vss lo_nand2 wn=2 wp=2 $ taper, first stage; closes the switch in reset
 xdb_n3_b2 gb_n3_1 gb_n3_2 vddl vss lo_inv wn=3 wp=6 $ taper, drives the driver
-xdb_n3 gb_n3_2 drv_rst_n lo_bn3 vddl vss lo_drv $ two 28 um mixer gates
+xdb_n3 gb_n3_2 lo_bn3 vddl vss lo_inv wn=8 wp=12 $ two 28 um mixer gates; the pull-down ends the pulse
 
 * resample pulse gates and drivers
-* The resample path is the antenna path at twice the width, for twice the load.
-xgr0 sr er jr1_n jr0_n gr0 vddl vss lo_nand4 wn=6 wp=8 $ larger than the antenna gate, for twice the load
-xgr1 sr er jr1_n jr0 gr1 vddl vss lo_nand4 wn=6 wp=8 $ larger than the antenna gate, for twice the load
-xgr2 sr er jr1 jr0 gr2 vddl vss lo_nand4 wn=6 wp=8 $ larger than the antenna gate, for twice the load
-xgr3 sr er jr1 jr0_n gr3 vddl vss lo_nand4 wn=6 wp=8 $ larger than the antenna gate, for twice the load
+* The resample path is the antenna path at twice the width, for twice the load. Scaled down like
+* the antenna path, its pulse died at ss_hot, so it keeps these sizes and the reset stack.
+xgr0 sr er jr1_n jr0_n gr0 vddl vss lo_nand4 wn=6 wp=8 ws=8 $ larger than the antenna gate, for twice the load
+xgr1 sr er jr1_n jr0 gr1 vddl vss lo_nand4 wn=6 wp=8 ws=8 $ larger than the antenna gate, for twice the load
+xgr2 sr er jr1 jr0 gr2 vddl vss lo_nand4 wn=6 wp=8 ws=8 $ larger than the antenna gate, for twice the load
+xgr3 sr er jr1 jr0_n gr3 vddl vss lo_nand4 wn=6 wp=8 ws=8 $ larger than the antenna gate, for twice the load
 xdr0_b1 gr0 gr0_1 vddl vss lo_inv wn=3 wp=6 $ taper, first stage
 xdr0_b2 gr0_1 gr0_2 vddl vss lo_inv wn=10 wp=20 $ taper, drives the driver
 xdr0 gr0_2 drv_rst_n rs0 vddl vss lo_drv wn=24 wp=48 $ four 32 um resample gates
@@ -458,5 +467,5 @@ cw_jr0 jr0 vss 10f $ 50 um
 cw_jr0_n jr0_n vss 10f $ 50 um
 cw_jr1 jr1 vss 10f $ 50 um
 cw_jr1_n jr1_n vss 10f $ 50 um
-cw_drv_rst_n drv_rst_n vss 20f $ 100 um to the twenty drivers
+cw_drv_rst_n drv_rst_n vss 20f $ 100 um to the antenna tapers and resample drivers
 .ends lo_gen
