@@ -325,59 +325,62 @@ xgb_n2 sbb ebb jb1 jb0 gb_n2 vddl vss lo_nand4 wn=1.1 wp=1.5 $ drives a 2/2 um t
 xgb_p3 sb eb wpb1 wpb0_n gb_p3 vddl vss lo_nand4 wn=1.1 wp=1.5 $ drives a 2/2 um taper gate; small, to keep the 1 GHz phase load low
 xgb_n3 sbb ebb jb1 jb0_n gb_n3 vddl vss lo_nand4 wn=1.1 wp=1.5 $ drives a 2/2 um taper gate; small, to keep the 1 GHz phase load low
 
-* 12 um of PMOS takes two 28 um mixer gates to vdd inside a quarter at ss_cold.
+* The antenna drivers' pull-up is wider than their pull-down on purpose. A sharp start and a soft
+* end keep each mixer switch fully on for longer, which sets the mixer's memory: at ss_hot a 16 um
+* pull-up gave 55.6 MHz of bandwidth against 48.7 MHz with 12 um, while a stronger pull-down
+* lowered it.
 * An antenna switch's reset enters at its first taper stage, so that its driver pulls down through
 * one device instead of a stack behind the reset. The hvt header already removes the drivers'
 * leakage in power-down, so they are standard Vt.
 xrst_drv rel_g_n drv_rst_n vddl vss lo_inv wn=2 wp=4 $ sixteen taper gates and four resample drivers
 xda_p0_b1 ga_p0 drv_rst_n ga_p0_1 vddl vss lo_nand2 wn=2 wp=2 $ taper, first stage; closes the switch in reset
 xda_p0_b2 ga_p0_1 ga_p0_2 vddl vss lo_inv wn=3 wp=6 $ taper, drives the driver
-xda_p0 ga_p0_2 lo_ap0 vddl vss lo_inv wn=8 wp=12 $ two 28 um mixer gates; the pull-down ends the pulse
+xda_p0 ga_p0_2 lo_ap0 vddl vss lo_inv wn=8 wp=16 $ two 28 um mixer gates; the pull-down ends the pulse
 xda_p1_b1 ga_p1 drv_rst_n ga_p1_1 vddl vss lo_nand2 wn=2 wp=2 $ taper, first stage; closes the switch in reset
 xda_p1_b2 ga_p1_1 ga_p1_2 vddl vss lo_inv wn=3 wp=6 $ taper, drives the driver
-xda_p1 ga_p1_2 lo_ap1 vddl vss lo_inv wn=8 wp=12 $ two 28 um mixer gates; the pull-down ends the pulse
+xda_p1 ga_p1_2 lo_ap1 vddl vss lo_inv wn=8 wp=16 $ two 28 um mixer gates; the pull-down ends the pulse
 xda_p2_b1 ga_p2 drv_rst_n ga_p2_1 vddl vss lo_nand2 wn=2 wp=2 $ taper, first stage; closes the switch in reset
 xda_p2_b2 ga_p2_1 ga_p2_2 vddl vss lo_inv wn=3 wp=6 $ taper, drives the driver
-xda_p2 ga_p2_2 lo_ap2 vddl vss lo_inv wn=8 wp=12 $ two 28 um mixer gates; the pull-down ends the pulse
+xda_p2 ga_p2_2 lo_ap2 vddl vss lo_inv wn=8 wp=16 $ two 28 um mixer gates; the pull-down ends the pulse
 xda_p3_b1 ga_p3 drv_rst_n ga_p3_1 vddl vss lo_nand2 wn=2 wp=2 $ taper, first stage; closes the switch in reset
 xda_p3_b2 ga_p3_1 ga_p3_2 vddl vss lo_inv wn=3 wp=6 $ taper, drives the driver
-xda_p3 ga_p3_2 lo_ap3 vddl vss lo_inv wn=8 wp=12 $ two 28 um mixer gates; the pull-down ends the pulse
+xda_p3 ga_p3_2 lo_ap3 vddl vss lo_inv wn=8 wp=16 $ two 28 um mixer gates; the pull-down ends the pulse
 xda_n0_b1 ga_n0 drv_rst_n ga_n0_1 vddl vss lo_nand2 wn=2 wp=2 $ taper, first stage; closes the switch in reset
 xda_n0_b2 ga_n0_1 ga_n0_2 vddl vss lo_inv wn=3 wp=6 $ taper, drives the driver
-xda_n0 ga_n0_2 lo_an0 vddl vss lo_inv wn=8 wp=12 $ two 28 um mixer gates; the pull-down ends the pulse
+xda_n0 ga_n0_2 lo_an0 vddl vss lo_inv wn=8 wp=16 $ two 28 um mixer gates; the pull-down ends the pulse
 xda_n1_b1 ga_n1 drv_rst_n ga_n1_1 vddl vss lo_nand2 wn=2 wp=2 $ taper, first stage; closes the switch in reset
 xda_n1_b2 ga_n1_1 ga_n1_2 vddl vss lo_inv wn=3 wp=6 $ taper, drives the driver
-xda_n1 ga_n1_2 lo_an1 vddl vss lo_inv wn=8 wp=12 $ two 28 um mixer gates; the pull-down ends the pulse
+xda_n1 ga_n1_2 lo_an1 vddl vss lo_inv wn=8 wp=16 $ two 28 um mixer gates; the pull-down ends the pulse
 xda_n2_b1 ga_n2 drv_rst_n ga_n2_1 vddl vss lo_nand2 wn=2 wp=2 $ taper, first stage; closes the switch in reset
 xda_n2_b2 ga_n2_1 ga_n2_2 vddl vss lo_inv wn=3 wp=6 $ taper, drives the driver
-xda_n2 ga_n2_2 lo_an2 vddl vss lo_inv wn=8 wp=12 $ two 28 um mixer gates; the pull-down ends the pulse
+xda_n2 ga_n2_2 lo_an2 vddl vss lo_inv wn=8 wp=16 $ two 28 um mixer gates; the pull-down ends the pulse
 xda_n3_b1 ga_n3 drv_rst_n ga_n3_1 vddl vss lo_nand2 wn=2 wp=2 $ taper, first stage; closes the switch in reset
 xda_n3_b2 ga_n3_1 ga_n3_2 vddl vss lo_inv wn=3 wp=6 $ taper, drives the driver
-xda_n3 ga_n3_2 lo_an3 vddl vss lo_inv wn=8 wp=12 $ two 28 um mixer gates; the pull-down ends the pulse
+xda_n3 ga_n3_2 lo_an3 vddl vss lo_inv wn=8 wp=16 $ two 28 um mixer gates; the pull-down ends the pulse
 xdb_p0_b1 gb_p0 drv_rst_n gb_p0_1 vddl vss lo_nand2 wn=2 wp=2 $ taper, first stage; closes the switch in reset
 xdb_p0_b2 gb_p0_1 gb_p0_2 vddl vss lo_inv wn=3 wp=6 $ taper, drives the driver
-xdb_p0 gb_p0_2 lo_bp0 vddl vss lo_inv wn=8 wp=12 $ two 28 um mixer gates; the pull-down ends the pulse
+xdb_p0 gb_p0_2 lo_bp0 vddl vss lo_inv wn=8 wp=16 $ two 28 um mixer gates; the pull-down ends the pulse
 xdb_p1_b1 gb_p1 drv_rst_n gb_p1_1 vddl vss lo_nand2 wn=2 wp=2 $ taper, first stage; closes the switch in reset
 xdb_p1_b2 gb_p1_1 gb_p1_2 vddl vss lo_inv wn=3 wp=6 $ taper, drives the driver
-xdb_p1 gb_p1_2 lo_bp1 vddl vss lo_inv wn=8 wp=12 $ two 28 um mixer gates; the pull-down ends the pulse
+xdb_p1 gb_p1_2 lo_bp1 vddl vss lo_inv wn=8 wp=16 $ two 28 um mixer gates; the pull-down ends the pulse
 xdb_p2_b1 gb_p2 drv_rst_n gb_p2_1 vddl vss lo_nand2 wn=2 wp=2 $ taper, first stage; closes the switch in reset
 xdb_p2_b2 gb_p2_1 gb_p2_2 vddl vss lo_inv wn=3 wp=6 $ taper, drives the driver
-xdb_p2 gb_p2_2 lo_bp2 vddl vss lo_inv wn=8 wp=12 $ two 28 um mixer gates; the pull-down ends the pulse
+xdb_p2 gb_p2_2 lo_bp2 vddl vss lo_inv wn=8 wp=16 $ two 28 um mixer gates; the pull-down ends the pulse
 xdb_p3_b1 gb_p3 drv_rst_n gb_p3_1 vddl vss lo_nand2 wn=2 wp=2 $ taper, first stage; closes the switch in reset
 xdb_p3_b2 gb_p3_1 gb_p3_2 vddl vss lo_inv wn=3 wp=6 $ taper, drives the driver
-xdb_p3 gb_p3_2 lo_bp3 vddl vss lo_inv wn=8 wp=12 $ two 28 um mixer gates; the pull-down ends the pulse
+xdb_p3 gb_p3_2 lo_bp3 vddl vss lo_inv wn=8 wp=16 $ two 28 um mixer gates; the pull-down ends the pulse
 xdb_n0_b1 gb_n0 drv_rst_n gb_n0_1 vddl vss lo_nand2 wn=2 wp=2 $ taper, first stage; closes the switch in reset
 xdb_n0_b2 gb_n0_1 gb_n0_2 vddl vss lo_inv wn=3 wp=6 $ taper, drives the driver
-xdb_n0 gb_n0_2 lo_bn0 vddl vss lo_inv wn=8 wp=12 $ two 28 um mixer gates; the pull-down ends the pulse
+xdb_n0 gb_n0_2 lo_bn0 vddl vss lo_inv wn=8 wp=16 $ two 28 um mixer gates; the pull-down ends the pulse
 xdb_n1_b1 gb_n1 drv_rst_n gb_n1_1 vddl vss lo_nand2 wn=2 wp=2 $ taper, first stage; closes the switch in reset
 xdb_n1_b2 gb_n1_1 gb_n1_2 vddl vss lo_inv wn=3 wp=6 $ taper, drives the driver
-xdb_n1 gb_n1_2 lo_bn1 vddl vss lo_inv wn=8 wp=12 $ two 28 um mixer gates; the pull-down ends the pulse
+xdb_n1 gb_n1_2 lo_bn1 vddl vss lo_inv wn=8 wp=16 $ two 28 um mixer gates; the pull-down ends the pulse
 xdb_n2_b1 gb_n2 drv_rst_n gb_n2_1 vddl vss lo_nand2 wn=2 wp=2 $ taper, first stage; closes the switch in reset
 xdb_n2_b2 gb_n2_1 gb_n2_2 vddl vss lo_inv wn=3 wp=6 $ taper, drives the driver
-xdb_n2 gb_n2_2 lo_bn2 vddl vss lo_inv wn=8 wp=12 $ two 28 um mixer gates; the pull-down ends the pulse
+xdb_n2 gb_n2_2 lo_bn2 vddl vss lo_inv wn=8 wp=16 $ two 28 um mixer gates; the pull-down ends the pulse
 xdb_n3_b1 gb_n3 drv_rst_n gb_n3_1 vddl vss lo_nand2 wn=2 wp=2 $ taper, first stage; closes the switch in reset
 xdb_n3_b2 gb_n3_1 gb_n3_2 vddl vss lo_inv wn=3 wp=6 $ taper, drives the driver
-xdb_n3 gb_n3_2 lo_bn3 vddl vss lo_inv wn=8 wp=12 $ two 28 um mixer gates; the pull-down ends the pulse
+xdb_n3 gb_n3_2 lo_bn3 vddl vss lo_inv wn=8 wp=16 $ two 28 um mixer gates; the pull-down ends the pulse
 
 * resample pulse gates and drivers
 * The resample path is the antenna path at twice the width, for twice the load. Scaled down like

@@ -1,9 +1,11 @@
 Design review
 =============
 
-The plan was reviewed twice by working concrete cases through it by hand, the second time after
-the first cut had run. No circuit was
-simulated for the review itself. Each finding below holds for the plan as it then stood; the
+The plan was reviewed three times by working concrete cases through it by hand: first as
+written, then after the first cut had run, and last after the corners and the drawn array were
+signed off, when the slow-hot point, the power margin and the time step were added (findings 19
+to 27, some of them traced from the project's own runs). No circuit was simulated for the review
+itself. Each finding below holds for the plan as it then stood; the
 last column names the run or test that now covers it. Figures in that column come from the
 runs named in the README's table of results, with the drawn sampler_array extracted; the
 layout's own findings are in doc/design_notes.md.
@@ -157,6 +159,71 @@ layout's own findings are in doc/design_notes.md.
      - medium
      - Rotators made of gates, whose inputs load every phase equally in every select state.
      - ``lo`` rows ``lo_edge_spread`` and ``lo_code_shift`` at the code pairs (0, 12) and (6, 11).
+   * - 19
+     - The locked corners missed slow process at 1.62 V and 85 C. There the extracted slice had a
+       bandwidth of 46.8 MHz, a mixer time constant of 165.6 ps and a resampler of 62.6 ohm, and
+       the output pole fell to 84 MHz.
+     - high
+     - A fourth locked corner, ss_hot. The sampler's time-constant and resampler rows keep their
+       limits at the other corners and get rows of their own at ss_hot from its loss table.
+     - Every row at ss_hot in the sign-off run; ``sampler`` rows ``sampler_mixer_tau_hot`` and
+       ``sampler_resample_ron_hot``; ``amp`` at ss_hot.
+   * - 20
+     - No power margin: 12.93 mW at tt against 13 mW, the generator 9.35 mW of it.
+     - high
+     - Less switched capacitance in the generator, measured group by group.
+     - ``power`` at tt; the generator's own ``lo.power_mw`` at tt (row ``lo_gen_power``); the
+       margin column of the results table.
+   * - 21
+     - The drawn array coupled each hold node to its res node by about 3 fF across the open
+       resample switch, which raised the whole-cycle error at code 12 from about 11 ps to 156 ps.
+     - medium
+     - Each hold node is coupled by an equal wiring capacitance to the opposite side's res node,
+       so res_p and res_n take the same charge from any hold change (equal within 0.05 fF in the
+       extracted netlist).
+     - ``whole_cycle_delay`` and its mismatch row on the extracted array.
+   * - 22
+     - The resample pulse overlaps its neighbours at 0.8 V at three of the four corners.
+     - medium
+     - Not fixed here. The interlock in the resample driver is left to later work, and the row
+       stays pending with its figures.
+     - ``lo_resample_guard`` at every corner and in the mismatch samples (pending).
+   * - 23
+     - The first revised generator budget (7.0 mW) could not be met, and wider switches would
+       have taken the slice to about 13.5 mW.
+     - high
+     - The budget is set from the switched capacitance of each group. Bandwidth at ss_hot was won
+       from the output pole and the layout, with no switch widened.
+     - ``power`` at tt; the table of power by group in doc/design_notes.md.
+   * - 24
+     - An interlock built as a separate sensing path would move the resample start by about five
+       stages, and at ff_hot the overlap is at the resample's end.
+     - high
+     - Left to later work with finding 22.
+     - ``lo_resample_guard`` (pending).
+   * - 25
+     - The CI budget was based on a run alone; loaded, four corners, the model and the faults
+       bring CI to 68 to 77 minutes on 8 cores.
+     - medium
+     - Budget in loaded job-minutes. The cut in the cost of a slice run is left to later work,
+       since the generator still has 966 transistors.
+     - CI time and job-minutes per bench in the README.
+   * - 26
+     - Restoring the named items does not bring ss_hot to 50 MHz; about 0.48 dB at 50 MHz was not
+       assigned to any block.
+     - high
+     - The loss at 50 MHz was measured stage by stage at ss_hot. The unassigned part is mixer
+       memory (0.89 dB against the 0.4 dB budget, set by the drivers' edges more than by the
+       switch) and the amplifier stage in the slice (0.56 dB where its AC bandwidth predicts
+       0.24 dB). The 0.1 pF behind the output resistor was dropped and the resistor shortened.
+     - ``bw`` at every corner; ``amp`` and ``stability`` at ss_hot and ff_hot.
+   * - 27
+     - The slice decks' 25 ps step is not converged for absolute amplitudes.
+     - medium
+     - A convergence table at 25, 10 and 5 ps. Ratios and the timing error agree within their
+       tolerances at 25 ps; the whole-cycle figure moves by up to 15 ps between steps and
+       methods, and absolute amplitudes by up to 7 %, which is stated beside those figures.
+     - The time-step table in doc/design_notes.md; pending key ``timestep_whole_cycle``.
 
 What the layout changed
 -----------------------

@@ -102,9 +102,11 @@ from .noise through the static path of one branch.
 |---|---|---|---|---|
 | tt | typical | 1.80 V | 27 C | typical |
 | ss_cold | slow | 1.62 V | -40 C | high |
+| ss_hot | slow | 1.62 V | 85 C | high |
 | ff_hot | fast | 1.98 V | 85 C | low |
 
-The mismatch rows run five fixed-seed samples at ss_cold; the LO generator's own mismatch rows
+Cold is the slow corner for the thresholds and the logic, hot for the switches, the poly resistors
+and the mobility, so the slow process is taken at both ends. The mismatch rows run five fixed-seed samples at ss_cold; the LO generator's own mismatch rows
 run five at tt and five at ss_cold. `make crossed` runs each block's shortest bench at the
 crossed corners (slow and cold with low passives, fast and hot at 1.62 V with high passives, sf
 and fs, typical at 1.62 V and 85 C, typical at 1.98 V and -40 C) and writes
@@ -187,6 +189,14 @@ the left, and the n side is its mirror image on the right. Within each pair, ant
 switches are the mirror image of antenna A's. We mirror the sides rather than the antennas about
 the axis because any difference between the loads of res_p and res_n turns the resampler's
 charge injection (about 0.25 V on each side) into a differential offset (doc/design_notes.md).
+
+Each open resample switch couples its hold node to its res node by about 3 fF through the
+switch's own drain and source strips, which fed part of every new hold sample onto C_R ahead of
+its resample. We cancel it rather than fight it: each n-side hold wire runs down beside its column
+to a metal4 plate in the p-side switch pair of its branch, under a metal5 flag on the res_p riser,
+and the n side mirrors this. Each res node then sees the same coupling from both sides' hold nodes
+(within 0.05 fF in the extracted netlist), so a hold change moves res_p and res_n alike. The
+plates add about 18 to 20 fF to each hold node and 7.6 fF to each res node.
 
 | Port | Layer | Where |
 |---|---|---|

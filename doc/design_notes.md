@@ -63,7 +63,7 @@ instead of two and a half): the power bench then read 12.925 mW at tt, and the a
 bandwidth of 208.6 MHz at ss_cold (229.8 MHz before) and 284.6 MHz at tt, so both rows hold, with
 little margin on either.
 
-**Whole-cycle error ten times larger with the extracted array (open).** In the CI run at commit
+**Whole-cycle error ten times larger with the extracted array.** In the CI run at commit
 ed34b0c, with the drawn array, whole_cycle_delay read 143 to 156 ps at code 12 over the corners
 and 11 to 17 ps at code 0, growing by about 12 ps for each quarter of code. On the schematic it
 was 5 to 60 ps at code 12 and exactly 0 at code 0 (CI run at commit 3e6c5c3), and 10.8 ps at
@@ -79,9 +79,18 @@ of its two 16 um fingers. Against the 85 fF on a res node that feeds 3 to 4 % of
 sample onto C_R while the switch is open, ahead of its resample. That part does not carry the
 antenna's hold time, so its weight times the code's delay (3 ns at code 12) appears as group
 delay error, and the difference between the two antennas' couplings gives the 11 ps at code 0.
-Not fixed yet. Cross-coupled dummy switches (or capacitors) from each hold node to the opposite
-side's res node would cancel the differential part; metal1 of the drain and source anchored at
-opposite ends of the fingers would remove only part of it.
+About 1.96 fF of each coupling is the switch's own local-interconnect strips across the gate (a
+lone 16 um two-finger nfet extracted alone in Magic), so wiring cannot remove it. Anchoring the
+resampler's hold metal1 at the bottom of its fingers and the res metal1 at the top cut it to
+2.87 and 2.62 fF only. We then cancelled the rest: each hold node now couples to the opposite
+side's res node by a wiring plate tuned to the same value (3.10 and 2.72 fF, equal within 0.05 fF
+in every branch), so res_p and res_n take the same charge from a hold change. A first try with
+the plates over the C_R row, reached by a metal5 hop, added 23 to 29 fF to each hold node, and
+flags on the res risers up the column gaps added 5 to 6.5 fF to each res node; both were dropped
+for plates inside the switch pairs. The hold nodes grew by 18 to 20 fF, which raised the mixer
+time constant at ss_cold from 145.8 to 148.4 ps and the memory from 0.045 to 0.049. The timing
+deck at ss_cold, code 12 (`signoff sim`, commit 54e7e55) then read a whole-cycle error of 8.5 ps
+against 155.6 ps before.
 
 **Bandwidth at ss_cold lower with the extracted array.** bandwidth read 52.4 MHz at ss_cold in
 the CI run at commit ed34b0c (limit 50 MHz), against 57.7 MHz on the schematic at commit 3e6c5c3
