@@ -376,8 +376,8 @@ and 1.5/3.75 um saved only 0.12 mW and cut the ring clock's high time to 345 ps 
 were not kept either.
 
 **Size.** The generator has 966 transistors (958 before the release flop described below),
-counted by expanding every gate subcircuit of circuits/lo_gen.sp, against the plan's target of fewer than 760: twenty two-inverter tapers
-(80), the positive-window registers (64), 23 power-down clamps, and the multiplexer copies that
+counted by expanding every gate subcircuit of circuits/lo_gen.sp, against the plan's target of fewer than 760: twenty two-stage tapers
+(112, since the antenna tapers now take the reset in a NAND2), the positive-window registers (64), 23 power-down clamps, and the multiplexer copies that
 balance the phase loads (resample copy, balancing pair, ring-clock copies).
 
 **Positive and negative pulses not half a cycle apart.** The negative pulses end 27 ps (tt) to
@@ -436,6 +436,160 @@ resample pulse has to fit between the end of a code-12 negative pulse and the st
 positive pulse, and both antenna pulses are wider than a quarter at 0.8 V; at ss_cold the resample
 path is relatively faster than the antenna paths and at ff_hot slower, so no single tap offset
 centres it at every corner. The row stays pending.
+
+## Slow-hot corner
+
+The locked corners now include ss_hot (ss, 1.62 V, 85 C, resistors and capacitors high). There the
+switches, the poly resistors and the mobility are at their worst at once.
+
+**Bandwidth of 46.7 MHz at ss_hot.** The bw deck of commit ed8faba at ss_hot (array extracted,
+plain ngspice on the deck that `signoff sim` wrote) gave 46.72 MHz, -3.32 dB at 50 MHz. To find
+where the loss arises we saved the nodes along branch 0 and fitted the five tones at each of them
+(the RF port at fc plus the offsets, the others at baseband). Each term below is the loss at
+50 MHz against 10 MHz added by that stage.
+
+| Stage | Loss at 50 MHz, dB |
+|---|---|
+| RF port (the sampling network pulling on the 50 ohm source) | 0.33 |
+| hold node, 4 ns hold (the moving sum's sinc, computed) | 0.56 |
+| mixer memory (hold node less the two terms above) | 0.89 |
+| resampler (memory and the hold-to-res coupling) | 0.15 |
+| source follower | 0.14 |
+| amplifier closed loop, C_S / C_F | 0.56 |
+| output pole, 84 MHz | 0.71 |
+| total | 3.32 |
+
+Two terms are far above the plan's budget. The mixer memory is 0.89 dB against 0.4, and the
+amplifier stage 0.56 dB where its AC bandwidth of 212 MHz predicts 0.24 dB. Together they hold the
+0.48 dB that no block run had explained.
+
+We took the loss out of the output pole first, then out of the array's wiring, and tried wider
+switches and stronger drivers. Each run below is the bw deck at ss_hot with the extracted array
+(plain ngspice on edited copies of the deck, except the last, which is `signoff sim` on the
+committed netlists).
+
+| Change | bw_mhz at ss_hot |
+|---|---|
+| as landed | 46.72 |
+| no 0.1 pF behind the output resistor | 50.46 |
+| that, and mixer switches 34 um instead of 28 (drivers unchanged) | 50.68 |
+| that, and the hold-to-res couplings deleted from the extracted netlist | 53.21 |
+| no 0.1 pF, output resistor 1.65 kohm | 51.58 |
+| that, and mixer switches 34 um (drivers unchanged) | 51.81 |
+| that, and the 16 antenna switch drivers 14.6 um instead of 12 | 55.22 |
+| no 0.1 pF, 1.65 kohm, drivers 14.6 um, switches unchanged | 54.24 |
+| no 0.1 pF, 1.65 kohm, hold-to-res coupling cancelled in the layout (`signoff sim`, commit 54e7e55) | 52.66 |
+| that, with the generator's power cut below (`signoff sim`, commit 2295ff9) | 48.67 |
+| that, with the antenna drivers' pull-up 16 um instead of 12 (`signoff sim`, commit 5b66b04) | 55.61 |
+
+The 0.1 pF behind the series resistor lowered the OTA's own bandwidth as well as the pole, so
+dropping it gained 3.7 MHz at no cost. Below about 1.5 kohm the OTA sees the 0.5 pF load and its
+closed-loop bandwidth falls under 210 MHz at the slow corners (amp bench at ss_hot: 214 MHz at
+1.65 kohm, 209 MHz at 1.5 kohm, 202 MHz at 1.25 kohm), so the resistor stops at 1.65 kohm. Wider
+mixer switches alone bought almost nothing, because their drivers then make slower edges. The
+mixer memory is set by how long the switch is fully on, which the drivers' edges decide more than
+the switch's own resistance.
+
+**Bandwidth fell to 48.7 MHz after the power cut.** The generator's power cut (next section) made the
+antenna pulses about 15 ps narrower at the slow corners, and the mixer memory rose with it
+(52.66 MHz at ss_hot before the cut, 48.67 MHz after). The antenna driver's edges decide how long
+each mixer switch is fully on, so we tried three drivers on copies of the bw deck at ss_hot: a
+16 um pull-up gave 55.57 MHz, 10/15 um gave 52.37 MHz, and 10/16 um with a stronger taper gave
+50.65 MHz. A sharper start helps and a sharper end hurts, because the soft end keeps the switch on
+longer. The drivers are now 8/16 um, which costs about 0.1 mW at tt.
+
+With every change in, the loss at 50 MHz at ss_hot reads as below (the same node fits on the bw
+deck of commit 5b66b04, 55.57 MHz).
+
+| Stage | Loss at 50 MHz, dB |
+|---|---|
+| RF port | 0.33 |
+| hold node, 4 ns hold (computed) | 0.56 |
+| mixer memory | 0.75 |
+| resampler | -0.02 |
+| source follower | 0.14 |
+| amplifier closed loop | 0.35 |
+| output pole, about 110 MHz | 0.39 |
+| total | 2.49 |
+
+The sampler's own figures at ss_hot (sampler bench on the extracted array, commit 54e7e55) are a
+mixer time constant of 168.5 ps and a resampler of 62.5 ohm. Those are the budgets of this table,
+so the rows sampler_mixer_tau_hot and sampler_resample_ron_hot hold them at 175 ps and 66 ohm,
+while the 150 ps and 55 ohm of ss_cold's budget stay on the other three corners. The resampler
+term is nil, because its 82 fF settles in a few picoseconds whatever its switch.
+
+Not checked: the layout's switches carry metal1 over only part of each finger, and the
+capacitance-only extraction cannot see the local interconnect's resistance along the rest. If it
+is large, the mixer's real time constant is longer than the sampler bench reports.
+
+## Generator power by group
+
+With a separate 0 V sense source on the supply of each group, the lo bench at tt (first code pair,
+14 to 30 ns, extracted array as the load) splits the generator's power as below. The switched
+capacitance is C = P / (V^2 f), with f = 1 GHz for nets that switch every carrier cycle and
+250 MHz for those that switch once a frame. The groups add up to the bench's power_mw.
+
+| Group | f | Before, mW | Before, fF | After, mW | After, fF |
+|---|---|---|---|---|---|
+| clock input gates (on vdd) | 1 GHz | 0.472 | 146 | 0.472 | 146 |
+| phase buffers | 1 GHz | 0.917 | 283 | 0.870 | 269 |
+| late taps | 1 GHz | 0.102 | 31 | 0.102 | 31 |
+| rotators, both stages | 1 GHz | 1.640 | 506 | 1.216 | 375 |
+| resample copies and dummies | 1 GHz | 1.424 | 440 | 1.426 | 440 |
+| ring clock copies and inverters | 1 GHz | 0.587 | 181 | 0.524 | 162 |
+| ring flops and window registers | 250 MHz | 0.673 | 831 | 0.648 | 800 |
+| pulse gates | 250 MHz | 0.331 | 408 | 0.304 | 375 |
+| tapers | 250 MHz | 1.192 | 1472 | 1.138 | 1405 |
+| switch drivers with the switch gates | 250 MHz | 1.983 | 2448 | 1.918 | 2368 |
+| CMFB phase gates | 250 MHz | 0.029 | 35 | 0.029 | 35 |
+| release chain, code capture, static logic, power-down | | 0.000 | | 0.000 | |
+| total (lo bench power_mw) | | 9.351 | | 8.647 | |
+
+The 1 GHz part is 5.1 mW and the 250 MHz part 4.2 mW, and 1.9 mW of the latter charges the
+switch gates and their drivers, which the array fixes. The antenna path was cut where it drove
+more than its load needed:
+
+- The antenna pulse gates' s pull-up only holds an idle output high, because a pulse starts as s
+  rises and ends as e falls. A full-size s pull-up fought the pull-down at every start and loaded s
+  at 1 GHz. It is now a 0.42 um holder (0.24 mW alone).
+- The rotators are sized to their lighter loads: first stage 1/3 um, S outputs 1/3 um, E outputs
+  1.2/3.6 um, the same for every phase buffer.
+- The ring clock copies are 1.2/3.6 um and the ring flops' slave pass gates 1 um.
+- The antenna switch's reset enters at its first taper stage (a NAND2), so its driver is an
+  8/12 um inverter instead of a 12 um stack behind the reset.
+
+The resample path keeps its sizes. A deeper cut that also scaled it reached 8.01 mW, but at ss_hot
+its resample pulse, already the narrowest there, collapsed to a 0.24 V runt. The generator's own
+budget is now a row of the project's (lo_gen_power, at most 9.2 mW at tt). With the 16 um driver pull-ups of the previous section the lo bench reads 8.75 mW and the power bench 12.32 mW at tt.
+
+## Time step
+
+The slice decks run the transient with a 25 ps maximum step. We ran the steer deck, the timing
+deck at code 12 and the bw deck at tt with 25, 10 and 5 ps, and the timing deck also with Gear
+integration and with trtol = 1 (plain ngspice on the decks that `signoff sim` wrote at commit
+8f168f7, array extracted; trapezoidal integration unless noted).
+
+| Deck, figure | 25 ps | 10 ps | 5 ps | Gear 25 ps | Gear 10 ps | trtol 1, 25 ps |
+|---|---|---|---|---|---|---|
+| steer, gain_db | 5.922 | 5.901 | 5.903 | | | |
+| steer, amp_a_mv (absolute) | 15.395 | 14.013 | 14.525 | | | |
+| timing code 12, error_ps | 0.134 | 0.077 | 0.059 | 0.083 | 0.086 | 0.306 |
+| timing code 12, group_error_ps | 148.5 | 163.4 | 157.8 | 163.5 | 159.7 | 151.9 |
+| timing code 12, A alone at 10 MHz, mV (absolute) | 15.60 | 14.14 | 14.65 | 14.04 | 14.49 | 14.68 |
+| bw, bw_mhz | 68.98 | 68.82 | 68.84 | | | |
+
+Combining gain (0.02 dB), bandwidth (0.2 %) and the timing error (0.08 ps) agree with the 5 ps
+run at 25 ps, so those benches keep it. The whole-cycle figure and absolute amplitudes do not
+converge in a straight line: the whole-cycle error moves between 148 and 164 ps over the six
+settings and the amplitude by up to 7 %, and no setting cheaper than 5 ps agrees with it within
+1 ps; Gear at 10 ps came closest (1.9 ps). The three bw runs, started side by side, took 13, 18
+and 30 minutes of wall time, so 5 ps costs about 2.3 times 25 ps. The timing bench is CI's
+largest (45 runs of two transients), and at 5 ps it would add about 45 minutes to a CI run of
+about 70, against its 120-minute limit. We keep 25 ps and state the uncertainty instead: whole_cycle_delay
+figures carry about 10 ps, and moving_sum_output reads about 6 % high at 25 ps (15.40 mV against
+14.53 mV at 5 ps at tt). Both rows keep a wide margin, so the verdict does not change. The
+cancelled hold-to-res coupling then brought the whole-cycle error at code 12 down to about 10 ps,
+which makes this uncertainty about as large as the figure itself.
 
 ## Measurement
 
