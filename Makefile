@@ -7,7 +7,7 @@ CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-.PHONY: all tools slice test unit layout signoff bench summary crossed clean
+.PHONY: all tools slice test unit layout signoff bench summary datasheet crossed clean
 
 all: tools slice
 
@@ -54,6 +54,11 @@ summary:
 		-pending signoff/pending -margins signoff/margins -readme README.md -commit $$(git rev-parse --short HEAD) \
 		-drawn-config $(DRAWN_CONFIG) -drawn-build build/signoff/$(basename $(notdir $(DRAWN_CONFIG))) \
 		$(if $(SCHEMATIC_BUILD),-schematic $(SCHEMATIC_BUILD) -schematic-commit $(SCHEMATIC_COMMIT))
+
+# Datasheet plots from the last signoff run of $(CONFIG); needs gnuplot
+datasheet:
+	tclsh scripts/datasheet_plots.tcl -build build/signoff/$(basename $(notdir $(CONFIG))) -data build/datasheet \
+		-output doc -commit $$(git rev-parse --short HEAD)
 
 # Block benches at the crossed corners, two runs at a time, reported in doc/crossed_corners.md
 crossed: tools

@@ -252,6 +252,27 @@ proc fit::combining_gain {both first second} {
     return [expr {20 * log10($both / max($first, $second))}]
 }
 
+# Combining gain from the two paths' phasors, each fitted alone, by superposition
+proc fit::phasor_gain {amplitudeA phaseA amplitudeB phaseB} {
+    foreach value [list $amplitudeA $amplitudeB] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "phasor gain needs two positive amplitudes, got '$value'"
+        }
+    }
+    foreach value [list $phaseA $phaseB] {
+        if {![string is double -strict $value]} {
+            error "phasor gain needs two phases, got '$value'"
+        }
+    }
+    set real [expr {$amplitudeA * cos($phaseA) + $amplitudeB * cos($phaseB)}]
+    set imaginary [expr {$amplitudeA * sin($phaseA) + $amplitudeB * sin($phaseB)}]
+    set sum [expr {hypot($real, $imaginary)}]
+    if {$sum <= 1e-9 * max($amplitudeA, $amplitudeB)} {
+        error "the two paths cancel"
+    }
+    return [expr {20 * log10($sum / max($amplitudeA, $amplitudeB))}]
+}
+
 # Wanted amplitude over the larger of the unwanted ones, in dB
 proc fit::rejection {wanted unwanted} {
     if {[llength $unwanted] == 0} {

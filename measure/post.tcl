@@ -111,6 +111,11 @@ proc post::wake {folder} {
     puts [format "wake_ns = %.2f" [expr {($settled - $request) * 1e9}]]
 }
 
+# Sourced by the datasheet plots for its fits, run by the benches for their figures
+if {[file normalize [info script]] ne [file normalize $argv0]} {
+    return
+}
+
 if {[llength $argv] != 2 || [lindex $argv 0] ni {combine timing alias bw wake}} {
     puts stderr "usage: post.tcl combine|timing|alias|bw|wake FOLDER"
     exit 2

@@ -83,6 +83,24 @@ test "combining gain rejects a missing amplitude" {
     fails {fit::combining_gain 0.036 "" 0.02} {positive amplitudes}
 }
 
+test "phasor gain of two paths in phase is 6 dB, in quadrature 3 dB" {
+    near [fit::phasor_gain 0.02 0.3 0.02 0.3] [expr {20 * log10(2)}] 1e-9
+    near [fit::phasor_gain 0.02 0.3 0.02 [expr {0.3 + acos(-1) / 2}]] [expr {10 * log10(2)}] 1e-9
+}
+
+test "phasor gain divides by the larger path in either order" {
+    set one [fit::phasor_gain 0.018 -1.0 0.020 -1.0]
+    set other [fit::phasor_gain 0.020 -1.0 0.018 -1.0]
+    near $one [expr {20 * log10(1.9)}] 1e-9
+    near $other $one 1e-12
+}
+
+test "phasor gain refuses a missing phase and paths that cancel" {
+    fails {fit::phasor_gain 0.02 "" 0.02 0.0} {two phases}
+    fails {fit::phasor_gain 0.02 0.0 -0.02 0.0} {positive amplitudes}
+    fails {fit::phasor_gain 0.02 0.0 0.02 [expr {acos(-1)}]} {cancel}
+}
+
 test "rejection takes the larger alias in either order" {
     near [fit::rejection 1.0 {0.01 0.05}] 26.0206 1e-3
     near [fit::rejection 1.0 {0.05 0.01}] 26.0206 1e-3
