@@ -7,7 +7,7 @@ CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-.PHONY: all tools slice test unit layout signoff bench summary crossed clean
+.PHONY: all tools slice test unit layout signoff bench summary crossed seq_flow clean
 
 all: tools slice
 
@@ -23,6 +23,19 @@ slice: tools
 # One bench at one corner while designing: make bench BENCH=timing CORNER=ss_cold
 bench: tools
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Wake-up sequencer through the stock OpenROAD flow, timed at both corners
+seq_flow:
+	flow/seq_flow.sh build/flow
+
+SEQUENCER_GDS := build/flow/orfs/results/sky130hd/sequencer/base/6_final.gds
+PYTHON_EXE ?= python3
+
+$(SEQUENCER_GDS): rtl/sequencer.sv $(wildcard flow/*.sh flow/*.tcl flow/sequencer/*)
+	flow/seq_flow.sh build/flow
+
+doc/sequencer_layout.png: $(SEQUENCER_GDS) scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py $< $@ 600 600
 
 unit: tools
 	tclsh tests/run.tcl
