@@ -59,7 +59,7 @@ signoff: tools layout
 
 test: unit signoff
 
-# README results table from the last signoff run of $(CONFIG) and of the drawn block's configuration.
+# README and datasheet results tables from the last signoff run of $(CONFIG) and of the drawn block's configuration.
 # SCHEMATIC_BUILD and SCHEMATIC_COMMIT name an earlier run on schematic netlists for the columns beside it.
 DRAWN_CONFIG := signoff/sampler_array.toml
 summary:
@@ -67,6 +67,9 @@ summary:
 		-pending signoff/pending -margins signoff/margins -readme README.md -commit $$(git rev-parse --short HEAD) \
 		-drawn-config $(DRAWN_CONFIG) -drawn-build build/signoff/$(basename $(notdir $(DRAWN_CONFIG))) \
 		$(if $(SCHEMATIC_BUILD),-schematic $(SCHEMATIC_BUILD) -schematic-commit $(SCHEMATIC_COMMIT))
+	tclsh scripts/results_summary.tcl -config $(CONFIG) -build build/signoff/$(basename $(notdir $(CONFIG))) \
+		-pending signoff/pending -margins signoff/margins -readme doc/datasheet.md -commit $$(git rev-parse --short HEAD) \
+		-drawn-config $(DRAWN_CONFIG) -drawn-build build/signoff/$(basename $(notdir $(DRAWN_CONFIG)))
 
 # Datasheet plots from the last signoff run of $(CONFIG); needs gnuplot
 datasheet:
