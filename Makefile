@@ -7,12 +7,12 @@ CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-.PHONY: all tools slice test unit layout signoff bench summary crossed clean
+.PHONY: all tools slice test unit seq layout signoff bench summary crossed clean
 
 all: tools slice
 
 tools:
-	@for tool in ngspice tclsh signoff magic; do \
+	@for tool in ngspice iverilog vvp tclsh signoff magic; do \
 		command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; \
 	done
 
@@ -26,6 +26,10 @@ bench: tools
 
 unit: tools
 	tclsh tests/run.tcl
+
+# Sequencer testbench around the model, and its reset test
+seq: tools
+	tclsh tests/seq/run_seq_test.tcl
 
 # Drawn blocks, written by their Magic scripts into build/layout
 layout: build/layout/sampler_array.gds
