@@ -622,3 +622,50 @@ side by side, about 2 s of CPU per simulated ns; a 30 ns run alone measured 58 s
 12 %, so the tolerances were kept. Transients were cut from 250 ns to 120 ns (fit window 20 to
 120 ns, which changed a combined amplitude by 0.2 % and its phase by 0.5 mrad against a 50 to
 150 ns window) and KLU was enabled, which cut the time of a 60 ns run from 131 s to 80 s.
+
+## Wake-up sequencer
+
+The sequencer's outputs are bits of its state register, so we check them as one of four levels
+per control cycle. The testbench (tests/seq/seq_test.sv) writes each scenario as three strings of
+one character per cycle: the wake level, the rst_n level and the expected outputs. Both inputs
+change half a cycle before a rising edge of clk_ctl and the outputs are compared 1 ns after it.
+
+| Letter | bias_en, clk_en | cnt_rst_n | out_en, ready | States |
+|---|---|---|---|---|
+| 0 | 0 | 0 | 0 | OFF |
+| b | 1 | 0 | 0 | BIAS, STOP |
+| s | 1 | 1 | 0 | SETTLE, HOLD |
+| r | 1 | 1 | 1 | ON |
+
+A normal wake-up reads `00bbbbbsssr`: the request takes two cycles through the synchroniser, then
+N_BIAS cycles of bias with the counter in reset and N_SETTLE cycles with the counter running.
+Releasing wake from ready reads `rrsb00`. A request that falls and rises again is seen by the
+state machine three edges after each change, which the scenarios use to place the change in the
+state they test. For example, wake low for one cycle during SETTLE gives `00bbbbbssbbbbbbsssr`,
+since STOP takes the new request straight back to BIAS with the counter still in reset.
+
+Every scenario runs with the slice model as the load, with codes 0 and a 10 mV per side tone at
+fc + 20 MHz on both antennas. Independently of the scenarios the bench checks at every sample that
+clk_en follows bias_en, ready follows out_en, no output is unknown and out_en implies cnt_rst_n,
+which implies bias_en. The model output must be exactly 0 V at every clk_i edge while out_en is
+low, and it must swing at least 10 mV in the first 100 ns of any ready period that lasts so long.
+
+The reset test (tests/seq/seq_reset_test.sv) starts two sequencers with their state registers
+unknown. One sees rst_n low from time 0. The other runs three cycles with rst_n high and wake
+unknown before reset is asserted. Both then wake, take a reset while ready and see short resets
+between clock edges. The state register has no asynchronous reset, so the outputs can only be
+known from the first rising edge of clk_ctl after rst_n falls, and the test samples from there on.
+
+The wake bench takes the sequencer RTL into ngspice through d_cosim. Its clk_ctl rises at 3 ns
+and every 8 ns after. The output delay of 200 ps set in d_cosim, plus half of the output bridge's
+100 ps ramp, puts the middle of every control edge at a quarter past a whole nanosecond. That is half a
+cycle of fc from clk_q falling, where the LO generator's first release flop samples cnt_rst_n.
+
+At tt (`signoff sim signoff/delay_sampler.toml wake --corner tt --samples 0`, about 26 minutes on
+a loaded machine) the controls cross half of vddd at 27.25 ns (bias_en and clk_en), 67.25 ns
+(cnt_rst_n) and 91.25 ns (out_en), and the bench reads wake_ns = 120 with a final amplitude of
+27.8 mV. The source-driven deck that it replaces read 120 ns as well. Note that the waveform does
+not show the output preset described for reset: with the bias on and cnt_rst_n low, the output
+common mode rises from 0.17 V to about 1.62 V, falls to 1.0 V only after cnt_rst_n rises, and the
+difference carries about 20 mV between the release and out_en. It then drifts from 1.04 V to
+0.99 V between 100 and 300 ns.
