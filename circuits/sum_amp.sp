@@ -133,6 +133,9 @@ xrinv_n rstb amp_rst vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.
 xoinv_p out_enb out_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic only
 xoinv_n out_enb out_en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ logic only
 xclamp out_p out_enb out_n vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 1 kohm across the outputs
+* The output CM stands near 1.6 V through reset until the servo takes it down after release, which
+* cuts the NMOS off, so a PMOS carries the clamp there.
+xclampp out_p out_en out_n vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the kit's shortest lvt PMOS, twice the NMOS width for its lower mobility
 
 * wire loads
 cw_vbp vbp vss 20f $ 100 um
