@@ -7,7 +7,7 @@ CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-.PHONY: all tools slice test unit layout signoff bench summary crossed clean
+.PHONY: all tools slice test unit layout signoff bench summary crossed model array clean
 
 all: tools slice
 
@@ -61,6 +61,39 @@ crossed: tools
 	tclsh scripts/crossed_corners.tcl run -runs build/crossed
 	tclsh scripts/crossed_corners.tcl report -runs build/crossed -output doc/crossed_corners.md \
 		-commit $$(git rev-parse --short HEAD)
+
+# Slice model with the committed tt parameters, found as model_params.svh through -I build/model
+MODEL_SOURCES := model/delay_slice_model.sv model/slice_branch.sv model/summing_amp_model.sv
+
+build/model/model_params.svh: model/params_tt.svh
+	@mkdir -p build/model
+	cp $< $@
+
+model: build/model/model_params.svh
+	iverilog -g2012 -I build/model -o build/model/combine.vvp model/combine_tb.sv $(MODEL_SOURCES)
+	cd build/model && for run in "both 1 1" "alone_a 1 0" "alone_b 0 1"; do \
+		set -- $$run; vvp -n combine.vvp +on_a=$$2 +on_b=$$3 +output=$$1.txt > /dev/null || exit 1; \
+	done
+	tclsh measure/post.tcl combine build/model
+
+# Eight-element array on four slice models, angle sweep at each offset: make -j3 array
+ARRAY_OFFSETS := 1 10 20 30 40 50
+ARRAY_STEP_DEG ?= 2
+
+build/array/array.vvp: model/array_tb.sv $(MODEL_SOURCES) build/model/model_params.svh
+	@mkdir -p build/array
+	iverilog -g2012 -I build/model -o $@ model/array_tb.sv $(MODEL_SOURCES)
+
+# The 1 MHz sweep fits half a period to keep the run short
+build/array/pattern_1MHz.txt: build/array/array.vvp
+	vvp -n $< +offset_hz=1e6 +step_deg=$(ARRAY_STEP_DEG) +window_ns=500 +output=$@ > /dev/null
+
+build/array/pattern_%MHz.txt: build/array/array.vvp
+	vvp -n $< +offset_hz=$*e6 +step_deg=$(ARRAY_STEP_DEG) +window_ns=100 +output=$@ > /dev/null
+
+array: $(foreach offset,$(ARRAY_OFFSETS),build/array/pattern_$(offset)MHz.txt)
+	tclsh measure/array_pattern.tcl build/array $(ARRAY_OFFSETS) | tee build/array/beam.txt
+	gnuplot model/beam_pattern.gp
 
 clean:
 	rm -rf build

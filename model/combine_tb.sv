@@ -10,7 +10,7 @@ module combine_tb;
     real rfa = 0.0;
     real rfb = 0.0;
     real out;
-    logic clk_i = 1'b0;
+    logic clk_i = 1'b1;
     logic [3:0] code_a;
     logic [3:0] code_b;
     logic cnt_rst_n = 1'b0;

@@ -6,7 +6,11 @@
 // the branch three cycles behind, each at the start and width that the LO generator gave at that
 // corner. The branches integrate the antennas onto their hold capacitors and share the charge
 // onto C_R, and the summing amplifier adds the four C_R voltages through its poles.
-module delay_slice_model (
+module delay_slice_model #(
+    // Longest integration step. 10 ps keeps the midpoint rule within 2e-4 of the exact mixer
+    // response at fc, and 25 ps moves the combining gain by about 0.03 dB.
+    parameter real STEP_PS = 10.0
+) (
     input  real        rfa,
     input  real        rfb,
     input  logic       clk_i,
@@ -43,7 +47,7 @@ module delay_slice_model (
         return (code > 4'd12) ? 4'd12 : code;
     endfunction
 
-    always @(cnt_rst_n or code_a or code_b)
+    always_latch
         if (!cnt_rst_n) begin
             held_a = clamped(code_a);
             held_b = clamped(code_b);
@@ -148,25 +152,25 @@ module delay_slice_model (
     end
 
     // Branches
-    slice_branch #(.WIDTH_AP_PS(WIDTH_AP0_PS), .WIDTH_AN_PS(WIDTH_AN0_PS),
+    slice_branch #(.MAX_STEP_PS(STEP_PS), .WIDTH_AP_PS(WIDTH_AP0_PS), .WIDTH_AN_PS(WIDTH_AN0_PS),
                    .WIDTH_BP_PS(WIDTH_BP0_PS), .WIDTH_BN_PS(WIDTH_BN0_PS)) branch0 (
         .rfa(rfa), .rfb(rfb), .lo_ap(lo_ap[0]), .lo_an(lo_an[0]), .lo_bp(lo_bp[0]), .lo_bn(lo_bn[0]),
         .rs(rs[0]), .clear(clear), .res(res[0]));
-    slice_branch #(.WIDTH_AP_PS(WIDTH_AP1_PS), .WIDTH_AN_PS(WIDTH_AN1_PS),
+    slice_branch #(.MAX_STEP_PS(STEP_PS), .WIDTH_AP_PS(WIDTH_AP1_PS), .WIDTH_AN_PS(WIDTH_AN1_PS),
                    .WIDTH_BP_PS(WIDTH_BP1_PS), .WIDTH_BN_PS(WIDTH_BN1_PS)) branch1 (
         .rfa(rfa), .rfb(rfb), .lo_ap(lo_ap[1]), .lo_an(lo_an[1]), .lo_bp(lo_bp[1]), .lo_bn(lo_bn[1]),
         .rs(rs[1]), .clear(clear), .res(res[1]));
-    slice_branch #(.WIDTH_AP_PS(WIDTH_AP2_PS), .WIDTH_AN_PS(WIDTH_AN2_PS),
+    slice_branch #(.MAX_STEP_PS(STEP_PS), .WIDTH_AP_PS(WIDTH_AP2_PS), .WIDTH_AN_PS(WIDTH_AN2_PS),
                    .WIDTH_BP_PS(WIDTH_BP2_PS), .WIDTH_BN_PS(WIDTH_BN2_PS)) branch2 (
         .rfa(rfa), .rfb(rfb), .lo_ap(lo_ap[2]), .lo_an(lo_an[2]), .lo_bp(lo_bp[2]), .lo_bn(lo_bn[2]),
         .rs(rs[2]), .clear(clear), .res(res[2]));
-    slice_branch #(.WIDTH_AP_PS(WIDTH_AP3_PS), .WIDTH_AN_PS(WIDTH_AN3_PS),
+    slice_branch #(.MAX_STEP_PS(STEP_PS), .WIDTH_AP_PS(WIDTH_AP3_PS), .WIDTH_AN_PS(WIDTH_AN3_PS),
                    .WIDTH_BP_PS(WIDTH_BP3_PS), .WIDTH_BN_PS(WIDTH_BN3_PS)) branch3 (
         .rfa(rfa), .rfb(rfb), .lo_ap(lo_ap[3]), .lo_an(lo_an[3]), .lo_bp(lo_bp[3]), .lo_bn(lo_bn[3]),
         .rs(rs[3]), .clear(clear), .res(res[3]));
 
     // Summing amplifier
-    summing_amp_model amplifier (
+    summing_amp_model #(.UPDATE_PS(STEP_PS)) amplifier (
         .res0(res[0]), .res1(res[1]), .res2(res[2]), .res3(res[3]),
         .clear(clear), .out_en(out_en && bias_en), .out(out));
 endmodule

@@ -2,6 +2,7 @@
 
 // One polyphase branch of the sampler: both antennas' hold capacitors and the branch's C_R
 module slice_branch #(
+    parameter real MAX_STEP_PS = 10.0,
     parameter real WIDTH_AP_PS = 250.0,
     parameter real WIDTH_AN_PS = 250.0,
     parameter real WIDTH_BP_PS = 250.0,
@@ -18,9 +19,6 @@ module slice_branch #(
     output real  res
 );
 `include "model_params.svh"
-
-    // Substeps of at most 10 ps keep the midpoint rule within 2e-4 of the exact response at fc.
-    localparam real MAX_STEP_PS = 10.0;
 
     real hold_a = 0.0;
     real hold_b = 0.0;

@@ -1,7 +1,9 @@
 `timescale 1ps / 1fs
 
 // Source followers, C_S into the summing node, C_F with its DC feedback, and the output pole
-module summing_amp_model (
+module summing_amp_model #(
+    parameter real UPDATE_PS = 10.0
+) (
     input  real  res0,
     input  real  res1,
     input  real  res2,
@@ -13,7 +15,6 @@ module summing_amp_model (
 `include "model_params.svh"
 
     localparam real PI = 3.141592653589793;
-    localparam real UPDATE_PS = 10.0;
     localparam real CS_OVER_CF = AMP_GAIN / FOLLOWER_GAIN;
     localparam real TAU_HIGHPASS_PS = 1e9 / (2.0 * PI * HIGHPASS_KHZ);
     localparam real TAU_AMP_PS = 1e6 / (2.0 * PI * AMP_BW_MHZ);

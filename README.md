@@ -164,6 +164,8 @@ make                             # the whole slice at the typical corner (bench 
 make test                        # make unit and make layout, then signoff run on every configuration in signoff/
 make summary                     # the README's results table from the last signoff runs (SCHEMATIC_BUILD=DIR SCHEMATIC_COMMIT=HASH for the schematic columns)
 make crossed                     # block benches at the crossed corners, into doc/crossed_corners.md
+make model                       # the slice model on the combine stimulus with the committed tt parameters (Icarus, seconds)
+make -j3 array                   # the eight-element array sweep on four slice models, into build/array and doc/beam_pattern.png
 ```
 
 The first example prints the amplifier's figures (gain_db, bw_mhz, hp_khz, power_mw,
@@ -266,3 +268,11 @@ ring takes whichever of the last two lies a third of a cycle or more from its ow
 branch k always fires in cycle k of the frame. With clk_en low every clock stops at its
 first gate and every switch is open.
 
+## Real-number model
+
+model/delay_slice_model.sv models the slice in SystemVerilog for Icarus, with its pulse times,
+mixer time constant, charge-sharing memory and amplifier response written by
+measure/model_params.tcl from block runs at one corner. The `model` bench compares its combining
+gain with the transistors' at each corner (row model_agreement), and four instances form the
+eight-element array of the beam-pattern demo. doc/model.md describes the model, its parameters,
+what it leaves out and the array results.
