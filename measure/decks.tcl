@@ -110,14 +110,3 @@ proc decks::figure {text name} {
     }
     return $value
 }
-
-# CPU seconds from ngspice's rusage totaltime, or empty
-proc decks::cpu_seconds {text} {
-    if {[regexp -line {Total analysis time \(seconds\) = (\S+)} $text -> seconds]} {
-        return $seconds
-    }
-    if {[regexp -line {Total elapsed time \(seconds\) = (\S+)} $text -> seconds]} {
-        return $seconds
-    }
-    return ""
-}

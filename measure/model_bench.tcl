@@ -54,12 +54,16 @@ proc bench::main {} {
     set header $env(SIGNOFF_HEADER)
     set netlist $env(SIGNOFF_NETLIST)
 
-    set logs [model::generate $folder $header $netlist $corner $env(SIGNOFF_VDD)]
+    set started [clock milliseconds]
+    model::generate $folder $header $netlist $corner $env(SIGNOFF_VDD)
+    set fitted [clock milliseconds]
     set model [bench::combine_figures [bench::model_runs $folder]]
+    set modelled [clock milliseconds]
 
     set deck [decks::assemble [file join $root benches combine.sp] [file join $folder combine] $header $netlist]
-    set combineLog [decks::run $deck]
+    decks::run $deck
     set transistors [bench::combine_figures [file dirname $deck]]
+    set finished [clock milliseconds]
 
     set error [expr {abs([dict get $model gain_db] - [dict get $transistors gain_db])}]
     puts [format "gain_error_db = %.3f" $error]
@@ -72,14 +76,8 @@ proc bench::main {} {
         puts [format "transistor_amp_%s_mv = %.4f" $side [dict get $transistors amp_${side}_mv]]
     }
     puts "note: transistor_conversion_db and the transistor amplitudes come from the combine deck at its 25 ps step, which reads absolute amplitudes about 6 % (0.5 dB) high; the combining gains are ratios within one run and do not carry that error"
-    set cpu {}
-    foreach name {lo sampler amp} {
-        set seconds [decks::cpu_seconds [dict get $logs $name]]
-        lappend cpu "$name [expr {$seconds eq {} ? {n/a} : $seconds}] s"
-    }
-    set seconds [decks::cpu_seconds $combineLog]
-    lappend cpu "combine [expr {$seconds eq {} ? {n/a} : $seconds}] s"
-    puts "note: ngspice analysis time: [join $cpu {, }]"
+    puts [format "note: wall time of the block runs and fit %.0f s, of the model runs %.0f s, of the transistor combine deck %.0f s" \
+        [expr {($fitted - $started) / 1e3}] [expr {($modelled - $fitted) / 1e3}] [expr {($finished - $modelled) / 1e3}]]
 }
 
 if {[catch bench::main message]} {

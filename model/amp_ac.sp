@@ -71,6 +71,5 @@ echo "bw_mhz = $&bw_mhz"
 echo "hp_khz = $&hp_khz"
 echo "output_loss_db = $&output_loss_db"
 echo "output_pole_mhz = $&output_pole_mhz"
-rusage totaltime
 .endc
 .end

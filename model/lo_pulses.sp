@@ -69,6 +69,5 @@ tran 10p 20n 0 10p
 wrdata lo_pulses.txt v(lo_ap0) v(lo_ap1) v(lo_ap2) v(lo_ap3) v(lo_an0) v(lo_an1) v(lo_an2) v(lo_an3)
 + v(lo_bp0) v(lo_bp1) v(lo_bp2) v(lo_bp3) v(lo_bn0) v(lo_bn1) v(lo_bn2) v(lo_bn3)
 + v(rs0) v(rs1) v(rs2) v(rs3)
-rusage totaltime
 .endc
 .end

@@ -108,4 +108,23 @@ at 1 MHz), with the DC feedback's decay after reset as a third fitted term. The 
 -90 to 90 degrees in 2 degree steps at offsets of 1, 10, 20, 30, 40 and 50 MHz, writes
 build/array/pattern.txt and draws doc/beam_pattern.png with model/beam_pattern.gp.
 
+With the tt parameters the beam points to 30.0 degrees at every offset:
+
+| Offset | Beam direction | Peak output |
+|---|---|---|
+| 1 MHz | 30.03 degrees | 110.9 mV |
+| 10 MHz | 30.03 degrees | 126.4 mV |
+| 20 MHz | 30.03 degrees | 123.8 mV |
+| 30 MHz | 30.03 degrees | 119.6 mV |
+| 40 MHz | 30.03 degrees | 114.1 mV |
+| 50 MHz | 30.03 degrees | 107.6 mV |
+
+The direction is the sweep's largest output refined by a parabola through its neighbours, and it
+does not move with the offset, which is what a true-time delay should give. An LO phase shifter set
+for 30 degrees at fc would point to asin(0.5 fc/(fc + 50 MHz)), 28.4 degrees, at 50 MHz. The nulls
+and side lobes do move with the offset, since the element spacing is half a wavelength only at fc,
+and the 1 MHz peak is 1.1 dB down on the 10 MHz one because of the DC feedback's high-pass. The
+peak falls by 1.4 dB from 10 to 50 MHz, from the moving sum, the mixer and the amplifier's poles.
+The six sweeps take about 11 minutes with `make -j3 array` on a loaded machine.
+
 ![Beam pattern](beam_pattern.png)
