@@ -78,11 +78,26 @@ difference of the two combining gains, which the specification's model_agreement
 beside it both combining gains, both conversion gains of A+B (output over one antenna's 20 mV
 differential input) and the single-antenna amplitudes.
 
+| Corner | gain_error_db | Model combining gain | Transistor combining gain | Model conversion gain | Transistor conversion gain |
+|---|---|---|---|---|---|
+| tt | 0.025 dB | 5.994 dB | 6.019 dB | 3.99 dB | 3.50 dB |
+| ss_cold | 0.003 dB | 5.935 dB | 5.938 dB | 4.26 dB | 4.48 dB |
+
+These come from `signoff sim signoff/delay_sampler.toml model --corner CORNER --samples 0` at
+commit b821a51, with sampler_array extracted and the other blocks as schematics. Each run took
+about 21 minutes of wall time with the machine loaded, of which the block runs took 2 minutes and
+the transistor combine deck 19. ss_hot and ff_hot have not been run yet.
+
 Note that the transistor deck runs at a 25 ps step, at which absolute output amplitudes read about
 6 % (0.5 dB) high (Design notes, Time step). The transistor conversion gain and amplitudes carry
 that error. The combining gains are ratios within one run and do not.
 
 ## What the model leaves out
+
+The absolute conversion gain agrees less well than the combining gain. At tt the model reads
+0.49 dB above the transistor deck, which itself reads about 0.5 dB high, and at ss_cold 0.22 dB
+below it. We have not traced this yet. The pulse edges and the resample settling below are the
+first suspects.
 
 - Charge injection and clock feedthrough of the switches, so the model has no offsets and no
   signal-dependent injection.
