@@ -4,7 +4,8 @@ Design review
 The plan was reviewed three times by working concrete cases through it by hand: first as
 written, then after the first cut had run, and last after the corners and the drawn array were
 signed off, when the slow-hot point, the power margin and the time step were added (findings 19
-to 27, some of them traced from the project's own runs). No circuit was simulated for the review
+to 27, some of them traced from the project's own runs). Findings 28 and 29 come from the first
+runs of the wake bench through the sequencer and of the model bench. No circuit was simulated for the review
 itself. Each finding below holds for the plan as it then stood; the
 last column names the run or test that now covers it. Figures in that column come from the
 runs named in the README's table of results, with the drawn sampler_array extracted; the
@@ -224,6 +225,23 @@ layout's own findings are in doc/design_notes.md.
        tolerances at 25 ps; the whole-cycle figure moves by up to 15 ps between steps and
        methods, and absolute amplitudes by up to 7 %, which is stated beside those figures.
      - The time-step table in doc/design_notes.md; pending key ``timestep_whole_cycle``.
+   * - 28
+     - Waking from power-down through the sequencer at tt, the output common mode stands at about
+       1.62 V while cnt_rst_n is low, which cuts off the NMOS out_en clamp, so the difference
+       reached -24 mV between the release and out_en.
+     - medium
+     - A PMOS beside the clamp's NMOS (-8 mV there now). The common-mode excursion itself is not
+       fixed yet.
+     - ``wake`` at every corner through d_cosim; pending key ``output_cm_in_reset``.
+   * - 29
+     - The model's absolute conversion gain of A+B differs from the transistors' (at their 25 ps
+       step) by +0.49 dB at tt, -0.07 dB at ss_hot, -0.22 dB at ss_cold and +0.99 dB at ff_hot,
+       while the two combining gains agree within 0.03 dB.
+     - low
+     - Not traced. The model leaves out charge injection, resample settling and the switches'
+       resistance during the pulse edges (doc/model.md). Row model_agreement judges the combining
+       gain, as it is written, and the bench prints both conversion gains beside it.
+     - ``model`` at every corner.
 
 What the layout changed
 -----------------------

@@ -151,10 +151,12 @@ run is the next work.
 
 ## Tools
 
-The project needs ngspice 45, the sky130A PDK under PDK_ROOT, tclsh 8.6 with tcllib, Magic 8.3
-for the layout, and `signoff`, the project's sign-off command. Only a `signoff run` whose last
-line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every miss is on the list in
-signoff/pending.
+The project needs ngspice 45 with its d_cosim code model and Icarus's ivlng library, the sky130A
+PDK under PDK_ROOT, tclsh 8.6 with tcllib, Magic 8.3 for the layout, Icarus Verilog 13 for the
+sequencer and the model, Yosys and OpenROAD with the OpenROAD flow scripts under FLOW_HOME for the
+sequencer's layout, gnuplot for the datasheet plots and the beam pattern, and `signoff`, the
+project's sign-off command. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that every miss is on the list in signoff/pending.
 
 ```
 make bench BENCH=amp CORNER=tt   # one bench at one corner, here the summing amplifier (about 15 s)
@@ -164,6 +166,9 @@ make                             # the whole slice at the typical corner (bench 
 make test                        # make unit and make layout, then signoff run on every configuration in signoff/
 make summary                     # the README's results table from the last signoff runs (SCHEMATIC_BUILD=DIR SCHEMATIC_COMMIT=HASH for the schematic columns)
 make crossed                     # block benches at the crossed corners, into doc/crossed_corners.md
+make seq                         # the sequencer's testbench and reset test in Icarus (seconds)
+make seq_flow                    # the sequencer through the stock OpenROAD flow, timed at both corners (about 3 minutes)
+make datasheet                   # the datasheet's plots from the last signoff run (gnuplot)
 make model                       # the slice model on the combine stimulus with the committed tt parameters (Icarus, seconds)
 make -j3 array                   # the eight-element array sweep on four slice models, into build/array and doc/beam_pattern.png
 ```
@@ -267,6 +272,37 @@ the clocks (a first flop on /Q, a synchroniser on /I, a hand-off on I half a cyc
 ring takes whichever of the last two lies a third of a cycle or more from its own clock edge), so
 branch k always fires in cycle k of the frame. With clk_en low every clock stops at its
 first gate and every switch is open.
+
+## Wake-up sequencer
+
+rtl/sequencer.sv runs on clk_ctl, a free-running 125 MHz clock of the digital domain. A wake
+request passes two synchronising flops. The sequencer then raises bias_en and clk_en with
+cnt_rst_n low, releases cnt_rst_n after N_BIAS = 5 cycles and raises out_en and ready after
+N_SETTLE = 3 more. Dropping wake, or asserting rst_n, steps back down one output a cycle: out_en,
+then cnt_rst_n, then bias_en and clk_en. The outputs are bits of the state register, so they
+never glitch. Reset is taken through the same steps rather than clearing the state at once, so
+the order of the enables holds under reset too, and the outputs are known from the first clock
+edge after rst_n falls.
+
+| State | bias_en, clk_en | cnt_rst_n | out_en, ready | Next |
+|---|---|---|---|---|
+| OFF | 0 | 0 | 0 | BIAS on a request |
+| BIAS | 1 | 0 | 0 | SETTLE after N_BIAS cycles, OFF if the request falls |
+| SETTLE | 1 | 1 | 0 | ON after N_SETTLE cycles, STOP if the request falls |
+| ON | 1 | 1 | 1 | HOLD when the request falls |
+| HOLD | 1 | 1 | 0 | STOP |
+| STOP | 1 | 0 | 0 | BIAS on a request, else OFF |
+
+tests/seq/seq_test.sv checks every scenario with the real-number model as its load
+(seq_test.failures), and tests/seq/seq_reset_test.sv fails on any unknown output after reset
+(seq_test.unknown_outputs). flow/seq_flow.sh takes the RTL through the stock OpenROAD flow on
+sky130hd and times the routed block at the slow and fast corners with a 5 % derate
+(doc/sequencer_flow.md). The wake bench drives the slice from the RTL through d_cosim and Icarus.
+
+## Datasheet
+
+doc/datasheet.md gives the ports with their levels, the supply domains, the timing of the
+clocks, codes, wake-up and output, the results table and the main plots.
 
 ## Real-number model
 

@@ -669,3 +669,39 @@ not show the output preset described for reset: with the bias on and cnt_rst_n l
 common mode rises from 0.17 V to about 1.62 V, falls to 1.0 V only after cnt_rst_n rises, and the
 difference carries about 20 mV between the release and out_en. It then drifts from 1.04 V to
 0.99 V between 100 and 300 ns.
+
+## Output clamp and common mode through reset
+
+The wake bench through d_cosim (tt, sequencer controls, `signoff sim ... wake --corner tt` at
+commit 1b21a57) showed that the output common mode does not keep the level that the reset preset
+was meant to give it. From power-down it rises from 0.17 V to about 1.62 V once bias_en is high
+and stays there while cnt_rst_n is low; it falls to 0.95 V within about 20 ns of the release and
+settles near 1.0 V. The wake figure is still met, but the waveform is not what the plan describes,
+so we count it as a design failure. We have not traced the common-mode part yet. The first
+suspect is the CM servo, whose 9 uA tails slew cm_out together with the 200 fF cm_ref and the
+sink gates while amp_rst is high. It stays open in signoff/pending (output_cm_in_reset).
+
+The same waveform showed a second fault with a plain cause. The out_en clamp was a single lvt
+NMOS with its gate at vdd, and at a common mode of 1.6 V its gate-source voltage is under its
+threshold, so the clamp was off. Between the release (67 ns) and out_en (91 ns) the tone reached
+the outputs unclamped and the difference went to -24 mV. We put a PMOS (lvt, 4/0.35 um) beside
+the NMOS with its gate on out_en. In the rerun at tt (the netlist of commit 88d917e, same bench) the
+difference peaks at -8 mV there, and wake_ns reads 125 against 120. The clamp is about 1 kohm
+across the outputs behind their two 1.65 kohm resistors, so it passes about a quarter of the
+signal by design; a clamp strong enough to hold the outputs at zero would load the output pole.
+The amp bench at tt read 280.7 MHz against 281.0 MHz before.
+
+## Planted faults
+
+Each fault is a patch in tests/cases/faults/ that signoff applies to a copy, aimed at a short
+bench so that its rerun at every corner stays cheap.
+
+| Fault | Slip | Row that catches it | Seen here |
+|---|---|---|---|
+| amp_feedback_cap_size | both C_F drawn at the C_S size (6 um instead of 8.5 um), which also moves the amplifier gain that the model takes from its block run | amp_bandwidth | amp bench at tt: 171.3 MHz (limit 200), gain_db -1.5 dB against -7.1 dB |
+| bias_startup_drain | the start-up device's drain on vbn instead of vbp | bias_startup | startup bench at tt: 0.57 uA (limit 5) |
+| seq_single_flop_sync | the wake synchroniser cut to one flop | sequencer_bench | seq_test: 106 failures |
+| layout_unit_off_hold | a top-plate strip of C_H stopped short (in signoff/sampler_array.toml) | lvs | caught in the CI runs of that configuration |
+
+The first two were run here with `signoff sim` on a patched copy at tt, and the third with the
+sequencer's own script on a patched copy; every one is rerun by signoff in CI.
