@@ -183,7 +183,7 @@ set output '${-output}/plot_wake.png'
 set title \"Wake-up from power-down, request at 10 ns\\n$run, extracted array\"
 set xlabel 'time (ns)'
 set ylabel 'out_p - out_n (mV)'
-set key bottom right
+set key top left
 plot [join $wakePlots {, }]
 "
     puts "plots written to ${-output} from ${-build}"

@@ -705,3 +705,16 @@ bench so that its rerun at every corner stays cheap.
 
 The first two were run here with `signoff sim` on a patched copy at tt, and the third with the
 sequencer's own script on a patched copy; every one is rerun by signoff in CI.
+
+## Amplifier bandwidth under mismatch
+
+The amp bench was run once with five fixed-seed mismatch samples at ss_cold
+(`signoff sim signoff/delay_sampler.toml amp --corner ss_cold --samples 5`, netlist of commit
+e4ba28b). The closed-loop bandwidth read 223.8, 240.1, 193.9, 223.4 and 226.7 MHz against
+211.9 MHz nominal, so one sample in five is under the specification's 200 MHz. The bandwidth
+follows the amplifier's power in every sample (1.91 mW in the low one, 2.23 mW in the high one,
+2.02 mW nominal), so the spread comes from the bias current, which the constant-gm reference's
+mismatch moves by about -6 % to +10 %, and not from the OTA itself. The locked row judges the
+nominal run, where the margin is 5.9 %. Larger reference devices, or a reference trimmed against
+its own mismatch, are the candidates; neither has been tried yet, and the item stays in
+signoff/pending.
