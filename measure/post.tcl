@@ -4,9 +4,11 @@
 source [file join [file dirname [info script]] fit.tcl]
 
 namespace eval post {
-    # Fit window: the last 100 ns of a 120 ns run, whole periods of every offset used
-    variable from 20e-9
-    variable to 120e-9
+    # Fit window of the 90 ns slice runs
+    # It opens 27 ns after the reset release, once the B input's skew (up to 3 ns) and the
+    # path's settling have passed; the offset and trend terms of the fit absorb the slow drift.
+    variable from 30e-9
+    variable to 90e-9
     variable carrier 1e9
     # A working slice gives 10 to 40 mV here; below this floor there is no tone to fit
     variable floor 1e-3

@@ -54,6 +54,57 @@ test "timing figures from written runs, B 7 ps late in carrier and 300 ps in gro
     near [figure $text error_signed_ps] 7 1
 }
 
+# Slice-like output over a 90 ns run: tones, an offset with a slow drift, a settling tail from the
+# reset release at 3 ns, and the residual clock ripple at 250 MHz and 1 GHz seen in slice runs
+proc writeSlice {path tones {stop 90e-9}} {
+    set pi [expr {acos(-1)}]
+    set handle [open $path w]
+    puts $handle "time v(out_p) v(out_n)"
+    for {set i 0} {$i * 20e-12 <= $stop + 1e-15} {incr i} {
+        set t [expr {$i * 20e-12}]
+        set y [expr {5e-4 - 1.5e-4 * $t / 100e-9 + 4e-3 * exp(-max($t - 3e-9, 0.0) / 5e-9)}]
+        set y [expr {$y + 5e-5 * cos(2 * $pi * 250e6 * $t + 0.3) + 1e-4 * cos(2 * $pi * 1e9 * $t - 1.1)}]
+        foreach tone $tones {
+            lassign $tone frequency amplitude phase
+            set y [expr {$y + $amplitude * cos(2 * $pi * $frequency * $t + $phase)}]
+        }
+        puts $handle [format "%.6e %.9f %.9f" $t [expr {0.9 + $y / 2}] [expr {0.9 - $y / 2}]]
+    }
+    close $handle
+}
+
+test "timing over the 90 ns run within 1 ps of a known 7 ps and 30 ps, with drift, tail and ripple" {
+    set pi [expr {acos(-1)}]
+    set tonesB {}
+    foreach {offset phase} {10e6 0.4 40e6 -2.0} {
+        lappend tonesB [list $offset 0.015 [expr {$phase - 2 * $pi * (1e9 * 7e-12 + $offset * 30e-12)}]]
+    }
+    writeSlice [file join $folder alone_a.txt] {{10e6 0.015 0.4} {40e6 0.014 -2.0}}
+    writeSlice [file join $folder alone_b.txt] $tonesB
+    set text [runPost timing $folder]
+    near [figure $text error_signed_ps] 7 1
+    near [figure $text group_signed_ps] 30 1
+}
+
+test "timing over the 90 ns run with path A late gives negative figures" {
+    set pi [expr {acos(-1)}]
+    set tonesA {}
+    foreach {offset phase} {10e6 0.4 40e6 -2.0} {
+        lappend tonesA [list $offset 0.015 [expr {$phase - 2 * $pi * (1e9 * 7e-12 + $offset * 30e-12)}]]
+    }
+    writeSlice [file join $folder alone_a.txt] $tonesA
+    writeSlice [file join $folder alone_b.txt] {{10e6 0.015 0.4} {40e6 0.014 -2.0}}
+    set text [runPost timing $folder]
+    near [figure $text error_signed_ps] -7 1
+    near [figure $text group_signed_ps] -30 1
+}
+
+test "a slice run that stops before the fit window ends fails" {
+    writeSlice [file join $folder alone_a.txt] {{10e6 0.015 0.4} {40e6 0.014 -2.0}} 80e-9
+    writeSlice [file join $folder alone_b.txt] {{10e6 0.015 0.4} {40e6 0.014 -2.0}} 80e-9
+    fails {runPost timing $folder} {outside|end|window}
+}
+
 test "post fails on a missing run" {
     file delete [file join $folder both.txt]
     fails {runPost combine $folder} {both.txt does not exist}
