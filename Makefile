@@ -7,7 +7,7 @@ CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-.PHONY: all tools slice test unit seq layout signoff bench summary datasheet crossed seq_flow model array clean
+.PHONY: all tools slice test unit seq layout signoff bench summary job_minutes datasheet crossed seq_flow model array clean
 
 all: tools slice
 
@@ -74,6 +74,10 @@ summary:
 	tclsh scripts/results_summary.tcl -config $(CONFIG) -build build/signoff/$(basename $(notdir $(CONFIG))) \
 		-pending signoff/pending -margins signoff/margins -readme doc/datasheet.md -commit $$(git rev-parse --short HEAD) \
 		-drawn-config $(DRAWN_CONFIG) -drawn-build build/signoff/$(basename $(notdir $(DRAWN_CONFIG)))
+
+# Loaded job-minutes per bench and corner of the last signoff run of $(CONFIG), for the README
+job_minutes:
+	tclsh scripts/job_minutes.tcl build/signoff/$(basename $(notdir $(CONFIG)))/spec
 
 # Datasheet plots from the last signoff run of $(CONFIG); needs gnuplot
 datasheet:

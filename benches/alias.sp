@@ -14,7 +14,7 @@
 set wr_singlescale
 set wr_vecnames
 save out_p out_n
-tran 25p 90n 0 25p
+tran 15p 90n 0 15p
 wrdata alias_out.txt v(out_p) v(out_n)
 .endc
 .end

@@ -75,7 +75,7 @@ proc bench::main {} {
         puts [format "model_amp_%s_mv = %.4f" $side [dict get $model amp_${side}_mv]]
         puts [format "transistor_amp_%s_mv = %.4f" $side [dict get $transistors amp_${side}_mv]]
     }
-    puts "note: transistor_conversion_db and the transistor amplitudes come from the combine deck at its 25 ps step, which reads absolute amplitudes about 6 % (0.5 dB) high; the combining gains are ratios within one run and do not carry that error"
+    puts "note: transistor_conversion_db and the transistor amplitudes are absolute figures of the combine deck at its 15 ps step, whose convergence in the time step is given in the design notes; the combining gains are ratios within one run"
     puts [format "note: wall time of the block runs and fit %.0f s, of the model runs %.0f s, of the transistor combine deck %.0f s" \
         [expr {($fitted - $started) / 1e3}] [expr {($modelled - $fitted) / 1e3}] [expr {($finished - $modelled) / 1e3}]]
 }
