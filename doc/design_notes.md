@@ -591,6 +591,34 @@ figures carry about 10 ps, and moving_sum_output reads about 6 % high at 25 ps (
 cancelled hold-to-res coupling then brought the whole-cycle error at code 12 down to about 10 ps,
 which makes this uncertainty about as large as the figure itself.
 
+**15 ps and a 90 ns run.** Refitting the timing waveforms of the CI run at commit e4ba28b over
+shorter windows showed where that uncertainty comes from. The fit residual of most runs is a flat
+0.04 mV of clock ripple, but some carry a single bump of about 0.3 mV and 5 ns at a random time
+(51 ns in A alone at tt, code 3; 84 ns in B alone at ff_hot, code 2). Over a 60 ns window such a
+bump moved the whole-cycle figure by up to 130 ps (`signoff sim` of timing at tt with 25 ps and a
+30 to 90 ns window read 128 ps at code 3). Rerunning that deck by plain ngspice to 60 ns at 10 ps
+and at 15 ps removed the bump, so it is an integration error of the 25 ps step, not an event in
+the circuit. The same 60 ns deck took 155 s of analysis at 25 ps (381 rejected points), 151 s at
+20 ps, 156 s at 15 ps (one rejected point) and 227 s at 10 ps, four runs side by side, so below
+about 20 ps the steps that 25 ps rejected cost nothing more.
+
+The slice decks now run 90 ns at a 15 ps maximum step and fit from 30 to 90 ns. The timing deck
+at tt, code 12 from `signoff sim` at commit d7c8c8e, rerun by plain ngspice at 10 and 5 ps:
+
+| Figure | 15 ps | 10 ps | 5 ps |
+|---|---|---|---|
+| error_signed_ps | -0.223 | -0.257 | -0.267 |
+| group_signed_ps | 0.717 | 0.527 | 0.612 |
+| A alone at 10 MHz, mV (absolute) | 14.09 | 14.51 | 14.36 |
+
+The 15 ps run agrees with the 5 ps run within 0.05 ps in the timing error and 0.11 ps in the
+whole-cycle figure, where the closest setting of the table above (Gear at 10 ps) was 1.9 ps off, and within 1.9 % in absolute
+amplitude. The timing bench at tt (`signoff sim`, commit d7c8c8e) read whole-cycle errors of
+0.3 to 2.2 ps over codes 0 to 3 and 12, against 3 to 22 ps at 25 ps over 20 to 120 ns. The
+known-answer test of the fit over the new window (tones with an offset, a drift, a settling tail
+from the release and clock ripple at 250 MHz and 1 GHz) recovers a 7 ps carrier error within
+0.02 ps and a 30 ps group error within 0.4 ps.
+
 ## Measurement
 
 **Branch memory read the resampler's injection mismatch.** The sampler bench with five mismatch
