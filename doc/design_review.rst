@@ -221,10 +221,10 @@ layout's own findings are in doc/design_notes.md.
    * - 27
      - The slice decks' 25 ps step is not converged for absolute amplitudes.
      - medium
-     - A convergence table at 25, 10 and 5 ps. Ratios and the timing error agree within their
-       tolerances at 25 ps; the whole-cycle figure moves by up to 15 ps between steps and
-       methods, and absolute amplitudes by up to 7 %, which is stated beside those figures.
-     - The time-step table in doc/design_notes.md; pending key ``timestep_whole_cycle``.
+     - A convergence table at 25, 10 and 5 ps showed single integration bumps of the 25 ps step.
+       The slice decks now run at 15 ps, which costs the same as 25 ps, and agreed with 5 ps
+       within 0.11 ps in both timing figures and 2 % in amplitude (timing deck, tt, code 12).
+     - The time-step tables in doc/design_notes.md.
    * - 28
      - Waking from power-down through the sequencer at tt, the output common mode stands at about
        1.62 V while cnt_rst_n is low, which cuts off the NMOS out_en clamp, so the difference

@@ -30,8 +30,9 @@ commit of its run. In that run the drawn sampler_array is simulated as extracted
 gives how far the worst figure lies inside its limit in percent of the limit, and the paragraph
 under it names the locked rows less than 5 % inside, with their reasons from signoff/margins. A
 row that is not met stands in signoff/pending with its reason, and doc/design_notes.md records the
-attempts. At the decks' 25 ps step the whole-cycle figures carry about 10 ps and
-moving_sum_output reads about 6 % high (doc/design_notes.md, section Time step).
+attempts. The slice decks run 90 ns at a 15 ps step; on the timing deck at tt, code 12, that step
+agreed with a 5 ps run within 0.11 ps in both timing figures and within 2 % in absolute amplitude
+(doc/design_notes.md, section Time step).
 
 The table below comes from the CI run at commit e4ba28b. The model row compares the real-number
 model with the same netlists at each corner, and the sequencer rows come from Icarus and from the

@@ -88,9 +88,10 @@ commit b821a51, with sampler_array extracted and the other blocks as schematics.
 about 21 minutes of wall time with the machine loaded, of which the block runs took 2 minutes and
 the transistor combine deck 19. ss_hot and ff_hot have not been run yet.
 
-Note that the transistor deck runs at a 25 ps step, at which absolute output amplitudes read about
-6 % (0.5 dB) high (Design notes, Time step). The transistor conversion gain and amplitudes carry
-that error. The combining gains are ratios within one run and do not.
+Note that these runs used the transistor deck at its former 25 ps step, at which absolute output
+amplitudes read about 6 % (0.5 dB) high (Design notes, Time step). The deck now runs at 15 ps,
+which agreed with a 5 ps run within 2 % in amplitude on the timing deck at tt. The combining gains
+are ratios within one run and carry little of that error.
 
 ## What the model leaves out
 
