@@ -15,11 +15,11 @@
 set wr_singlescale
 set wr_vecnames
 save out_p out_n
-tran 15p 90n 0 15p
+tran 15p 70n 0 15p
 wrdata alone_a.txt v(out_p) v(out_n)
 alter vant_on_a dc=0
 alter vant_on_b dc=1
-tran 15p 90n 0 15p
+tran 15p 70n 0 15p
 wrdata alone_b.txt v(out_p) v(out_n)
 .endc
 .end

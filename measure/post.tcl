@@ -4,11 +4,17 @@
 source [file join [file dirname [info script]] fit.tcl]
 
 namespace eval post {
-    # Fit window of the 90 ns slice runs
-    # It opens 27 ns after the reset release, once the B input's skew (up to 3 ns) and the
-    # path's settling have passed; the offset and trend terms of the fit absorb the slow drift.
-    variable from 30e-9
-    variable to 90e-9
+    # Fit windows per bench, in seconds
+    # Each opens at least 22 ns after the reset release at 3 ns, once the B input's skew (up to
+    # 3 ns) and the path's settling have passed; the fit's offset and trend terms take the slow
+    # drift. Alias and bandwidth fit tones 10 MHz apart, which a 45 ns window cannot separate
+    # cleanly, so their decks run longer.
+    variable windows {
+        combine {25e-9 70e-9}
+        timing {25e-9 70e-9}
+        alias {30e-9 90e-9}
+        bw {30e-9 90e-9}
+    }
     variable carrier 1e9
     # A working slice gives 10 to 40 mV here; below this floor there is no tone to fit
     variable floor 1e-3
@@ -27,9 +33,16 @@ proc post::output {folder name} {
     return [list [waves::time $data] [waves::difference [waves::column $data out_p] [waves::column $data out_n]]]
 }
 
-proc post::fitted {folder name frequencies} {
-    variable from
-    variable to
+proc post::window {bench} {
+    variable windows
+    if {![dict exists $windows $bench]} {
+        error "no fit window for bench $bench"
+    }
+    return [dict get $windows $bench]
+}
+
+proc post::fitted {folder name frequencies bench} {
+    lassign [post::window $bench] from to
     lassign [post::output $folder $name] time values
     return [fit::tones $time $values $frequencies $from $to]
 }
@@ -37,7 +50,7 @@ proc post::fitted {folder name frequencies} {
 proc post::combine {folder} {
     set amplitudes {}
     foreach name {both.txt alone_a.txt alone_b.txt} {
-        lappend amplitudes [fit::amplitude [post::fitted $folder $name 10e6] 10e6]
+        lappend amplitudes [fit::amplitude [post::fitted $folder $name 10e6 combine] 10e6]
     }
     post::audible [tcl::mathfunc::max {*}$amplitudes] "the largest 10 MHz output"
     lassign $amplitudes both first second
@@ -50,8 +63,8 @@ proc post::combine {folder} {
 proc post::timing {folder} {
     variable carrier
     set offsets {10e6 40e6}
-    set fittedA [post::fitted $folder alone_a.txt $offsets]
-    set fittedB [post::fitted $folder alone_b.txt $offsets]
+    set fittedA [post::fitted $folder alone_a.txt $offsets timing]
+    set fittedB [post::fitted $folder alone_b.txt $offsets timing]
     set phasesA {}
     set phasesB {}
     foreach offset $offsets {
@@ -68,7 +81,7 @@ proc post::timing {folder} {
 }
 
 proc post::alias {folder} {
-    set fitted [post::fitted $folder alias_out.txt {10e6 20e6 260e6}]
+    set fitted [post::fitted $folder alias_out.txt {10e6 20e6 260e6} alias]
     set wanted [post::audible [fit::amplitude $fitted 20e6] "the wanted 20 MHz output"]
     set low [fit::amplitude $fitted 10e6]
     set high [fit::amplitude $fitted 260e6]
@@ -80,7 +93,7 @@ proc post::alias {folder} {
 
 proc post::bw {folder} {
     set frequencies {10e6 30e6 50e6 70e6 90e6}
-    set fitted [post::fitted $folder bw_out.txt $frequencies]
+    set fitted [post::fitted $folder bw_out.txt $frequencies bw]
     set amplitudes {}
     foreach frequency $frequencies {
         lappend amplitudes [fit::amplitude $fitted $frequency]

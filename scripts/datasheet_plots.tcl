@@ -55,8 +55,8 @@ proc plots::timing {build data} {
                 error "timing folder [file tail $folder] is not CORNER_code_N or CORNER_code_N_sample_K"
             }
             set error [plots::figure [file join $folder post.log] error_signed_ps]
-            set fittedA [post::fitted $folder alone_a.txt {10e6 40e6}]
-            set fittedB [post::fitted $folder alone_b.txt {10e6 40e6}]
+            set fittedA [post::fitted $folder alone_a.txt {10e6 40e6} timing]
+            set fittedB [post::fitted $folder alone_b.txt {10e6 40e6} timing]
             set gain [fit::phasor_gain [fit::amplitude $fittedA 10e6] [fit::phase $fittedA 10e6] \
                 [fit::amplitude $fittedB 10e6] [fit::phase $fittedB 10e6]]
             set name [expr {$sample eq "" ? $corner : "${corner}_mismatch"}]

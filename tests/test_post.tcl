@@ -54,7 +54,7 @@ test "timing figures from written runs, B 7 ps late in carrier and 300 ps in gro
     near [figure $text error_signed_ps] 7 1
 }
 
-# Slice-like output over a 90 ns run: tones, an offset with a slow drift, a settling tail from the
+# Slice-like output over a slice run: tones, an offset with a slow drift, a settling tail from the
 # reset release at 3 ns, and the residual clock ripple at 250 MHz and 1 GHz seen in slice runs
 proc writeSlice {path tones {stop 90e-9}} {
     set pi [expr {acos(-1)}]
@@ -73,7 +73,7 @@ proc writeSlice {path tones {stop 90e-9}} {
     close $handle
 }
 
-test "timing over the 90 ns run within 1 ps of a known 7 ps and 30 ps, with drift, tail and ripple" {
+test "timing over its 70 ns run within 1 ps of a known 7 ps and 30 ps, with drift, tail and ripple" {
     set pi [expr {acos(-1)}]
     set tonesB {}
     foreach {offset phase} {10e6 0.4 40e6 -2.0} {
@@ -86,7 +86,7 @@ test "timing over the 90 ns run within 1 ps of a known 7 ps and 30 ps, with drif
     near [figure $text group_signed_ps] 30 1
 }
 
-test "timing over the 90 ns run with path A late gives negative figures" {
+test "timing over its 70 ns run with path A late gives negative figures" {
     set pi [expr {acos(-1)}]
     set tonesA {}
     foreach {offset phase} {10e6 0.4 40e6 -2.0} {
@@ -100,8 +100,8 @@ test "timing over the 90 ns run with path A late gives negative figures" {
 }
 
 test "a slice run that stops before the fit window ends fails" {
-    writeSlice [file join $folder alone_a.txt] {{10e6 0.015 0.4} {40e6 0.014 -2.0}} 80e-9
-    writeSlice [file join $folder alone_b.txt] {{10e6 0.015 0.4} {40e6 0.014 -2.0}} 80e-9
+    writeSlice [file join $folder alone_a.txt] {{10e6 0.015 0.4} {40e6 0.014 -2.0}} 60e-9
+    writeSlice [file join $folder alone_b.txt] {{10e6 0.015 0.4} {40e6 0.014 -2.0}} 60e-9
     fails {runPost timing $folder} {outside|end|window}
 }
 

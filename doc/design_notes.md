@@ -591,7 +591,7 @@ figures carry about 10 ps, and moving_sum_output reads about 6 % high at 25 ps (
 cancelled hold-to-res coupling then brought the whole-cycle error at code 12 down to about 10 ps,
 which makes this uncertainty about as large as the figure itself.
 
-**15 ps and a 90 ns run.** Refitting the timing waveforms of the CI run at commit e4ba28b over
+**15 ps and shorter runs.** Refitting the timing waveforms of the CI run at commit e4ba28b over
 shorter windows showed where that uncertainty comes from. The fit residual of most runs is a flat
 0.04 mV of clock ripple, but some carry a single bump of about 0.3 mV and 5 ns at a random time
 (51 ns in A alone at tt, code 3; 84 ns in B alone at ff_hot, code 2). Over a 60 ns window such a
@@ -602,8 +602,8 @@ the circuit. The same 60 ns deck took 155 s of analysis at 25 ps (381 rejected p
 20 ps, 156 s at 15 ps (one rejected point) and 227 s at 10 ps, four runs side by side, so below
 about 20 ps the steps that 25 ps rejected cost nothing more.
 
-The slice decks now run 90 ns at a 15 ps maximum step and fit from 30 to 90 ns. The timing deck
-at tt, code 12 from `signoff sim` at commit d7c8c8e, rerun by plain ngspice at 10 and 5 ps:
+The slice decks now run at a 15 ps maximum step. The timing deck at tt, code 12 (90 ns, fit from
+30 to 90 ns) from `signoff sim` at commit d7c8c8e, rerun by plain ngspice at 10 and 5 ps:
 
 | Figure | 15 ps | 10 ps | 5 ps |
 |---|---|---|---|
@@ -615,9 +615,17 @@ The 15 ps run agrees with the 5 ps run within 0.05 ps in the timing error and 0.
 whole-cycle figure, where the closest setting of the table above (Gear at 10 ps) was 1.9 ps off, and within 1.9 % in absolute
 amplitude. The timing bench at tt (`signoff sim`, commit d7c8c8e) read whole-cycle errors of
 0.3 to 2.2 ps over codes 0 to 3 and 12, against 3 to 22 ps at 25 ps over 20 to 120 ns. The
-known-answer test of the fit over the new window (tones with an offset, a drift, a settling tail
-from the release and clock ripple at 250 MHz and 1 GHz) recovers a 7 ps carrier error within
-0.02 ps and a 30 ps group error within 0.4 ps.
+known-answer test of the fit (tones with an offset, a drift, a settling tail from the release and
+clock ripple at 250 MHz and 1 GHz) recovers a 7 ps carrier error within 0.02 ps and a 30 ps group
+error within 0.4 ps over 30 to 90 ns, and within 0.03 and 0.6 ps over 25 to 70 ns.
+
+Without the bumps the windows could shrink further. Refitting those 15 ps timing runs at tt over
+25 to 70 ns moved every timing error by at most 0.05 ps and every whole-cycle figure by at most
+1.2 ps against 30 to 90 ns, and the combine and steer gains by 0.003 dB. The bw run did not
+survive it: its 10 MHz reference tone beside the 30 MHz one over 45 ns read a bandwidth of
+66.8 MHz against 83.6 MHz, and alias rejection moved by up to 3.6 dB over the windows tried. So
+combine, steer and timing run 70 ns and fit from 25 to 70 ns, and alias and bw keep 90 ns and 30
+to 90 ns.
 
 ## Measurement
 
