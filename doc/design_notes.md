@@ -621,7 +621,9 @@ error within 0.4 ps over 30 to 90 ns, and within 0.03 and 0.6 ps over 25 to 70 n
 
 Without the bumps the windows could shrink further. Refitting those 15 ps timing runs at tt over
 25 to 70 ns moved every timing error by at most 0.05 ps and every whole-cycle figure by at most
-1.2 ps against 30 to 90 ns, and the combine and steer gains by 0.003 dB. The bw run did not
+1.2 ps against 30 to 90 ns, and the combine and steer gains by 0.003 dB. At code 12 at ss_cold and
+ss_hot (timing deck with the 756-transistor generator of the lo_gen notes, `signoff sim`) the
+timing error moved by 0.19 and 0.33 ps and the whole-cycle figure by 4.5 and 7.9 ps. The bw run did not
 survive it: its 10 MHz reference tone beside the 30 MHz one over 45 ns read a bandwidth of
 66.8 MHz against 83.6 MHz, and alias rejection moved by up to 3.6 dB over the windows tried. So
 combine, steer and timing run 70 ns and fit from 25 to 70 ns, and alias and bw keep 90 ns and 30
