@@ -40,7 +40,7 @@ shell iverilog -g2012 -c $ROOT/benches/sequencer.f -o sequencer.vvp $ROOT/rtl/se
 set wr_singlescale
 set wr_vecnames
 save out_p out_n bias_en clk_en cnt_rst_n out_en
-tran 25p 300n 0 25p
+tran 15p 300n 0 15p
 wrdata wake_out.txt v(out_p) v(out_n)
 wrdata wake_controls.txt v(bias_en) v(clk_en) v(cnt_rst_n) v(out_en)
 
