@@ -21,27 +21,45 @@ xpa y a mid vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} 
 xpb mid b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
 .ends
 
-* inverting 2:1 multiplexer, y = not(s ? d1 : d0), for the first rotator stage
-* Built from two clocked inverters with each enable pair next to the output and each data pair
-* next to the rails, so an idle branch is cut off from the output whatever its data does. In the
-* first stage the idle phase lags the selected one by a quarter for q0 = 0 and leads it for
-* q0 = 1; with the data next to the output the idle branch's inner nodes reached the output and
-* put odd codes 27 to 29 ps off the even ones at ss_cold.
-.subckt lo_mux2s d0 d1 s s_n y vdd vss wn=0.84 wp=1.68
-xn0e y s_n n0 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
-xn0d n0 d0 vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
-xp0e y s p0 vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
-xp0d p0 d0 vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
-xn1e y s n1 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
-xn1d n1 d1 vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
-xp1e y s_n p1 vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
-xp1d p1 d1 vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+* first rotator stage, rj = not(s ? p(j+1) : pj)
+* Four clocked inverters per select state with the enables next to the outputs, so an idle input
+* is cut off from its output whatever its phase does. Each phase has one data pair, shared by the
+* two outputs that can select it; only one of their enables conducts, so every phase sees the
+* same single gate load for every code.
+.subckt lo_rot1 p0 p1 p2 p3 s s_n r0 r1 r2 r3 vdd vss wn=1 wp=3
+* data pairs next to the rails
+xd0n n0 p0 vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
+xd0p u0 p0 vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+xd1n n1 p1 vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
+xd1p u1 p1 vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+xd2n n2 p2 vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
+xd2p u2 p2 vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+xd3n n3 p3 vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
+xd3p u3 p3 vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+* enables, s low: rj takes pj
+xe00n r0 s_n n0 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
+xe00p r0 s u0 vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+xe11n r1 s_n n1 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
+xe11p r1 s u1 vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+xe22n r2 s_n n2 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
+xe22p r2 s u2 vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+xe33n r3 s_n n3 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
+xe33p r3 s u3 vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+* enables, s high: rj takes p(j+1)
+xe01n r0 s n1 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
+xe01p r0 s_n u1 vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+xe12n r1 s n2 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
+xe12p r1 s_n u2 vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+xe23n r2 s n3 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
+xe23p r2 s_n u3 vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+xe30n r3 s n0 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
+xe30p r3 s_n u0 vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
 .ends
 
-* inverting 2:1 multiplexer, y = not(s ? d1 : d0), for the second rotator stage and its copies
+* inverting 2:1 multiplexer, y = not(s ? d1 : d0), for the second rotator stage
 * Each data transistor sits next to the output, its inner node held at the rail by its enable, so
-* the gate is faster and draws less than lo_mux2s. Here the idle input is always the selected
-* one's complement, so the two select states see the same idle branch.
+* the gate is faster and draws less than the first stage. Here the idle input is always the
+* selected one's complement, so the two select states see the same idle branch.
 .subckt lo_mux2i d0 d1 s s_n y vdd vss wn=0.84 wp=1.68
 xn0d y d0 n0 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
 xn0e n0 s_n vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
@@ -51,6 +69,15 @@ xn1d y d1 n1 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29}
 xn1e n1 s vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
 xp1d y d1 p1 vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
 xp1e p1 s_n vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+.ends
+
+* inverter with an always-on device in series on each side, the selected half of a multiplexer
+* with its select tied; it keeps the resample phases' delays scaling like the rotators' with corner
+.subckt lo_cinv a y vdd vss wn=1 wp=3
+xnd y a n vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
+xne n vdd vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
+xpd y a p vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+xpe p vss vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
 .ends
 
 * pulse gate: the phases sit next to the output, the window bits at the bottom
@@ -84,7 +111,7 @@ xn y en a vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd
 xp y en_n a vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
 .ends
 
-* latch, transparent while en is high; q follows d
+* static latch, transparent while en is high; q follows d
 .subckt lo_latch d q q_n en en_n vdd vss wn=0.42 wp=0.84
 xin d x en en_n vdd vss lo_tg
 xfwd x q_n vdd vss lo_inv wn={wn} wp={2*wn}
@@ -92,7 +119,7 @@ xout q_n q vdd vss lo_inv wn={wn} wp={2*wn}
 xfb q x en_n en vdd vss lo_tg
 .ends
 
-* rising-edge flop on ck, with ck_n its complement; q_n is one stage behind q
+* static rising-edge flop on ck, with ck_n its complement; q_n is one stage behind q
 .subckt lo_dff d q q_n ck ck_n vdd vss wn=1 wp=2 wm=0.42 ws=0.84
 xmin d m ck_n ck vdd vss lo_tg
 xminv m mb vdd vss lo_inv wn={wm} wp={2*wm}
@@ -102,6 +129,36 @@ xsin mb s ck ck_n vdd vss lo_tg wn={ws} wp={2*ws}
 xsinv s q vdd vss lo_inv wn={wn} wp={wp}
 xsfbi q q_n vdd vss lo_inv wn={wn} wp={wp}
 xsfb q_n s ck_n ck vdd vss lo_tg
+.ends
+
+* Dynamic cells for nodes refreshed every carrier cycle. Their clocks run whenever vddl is up, so
+* no stored node floats for more than half a cycle.
+
+* latch transparent while en is high, y = not d
+.subckt lo_latchd d y en en_n vdd vss wn=1 wp=2
+xin d x en en_n vdd vss lo_tg
+xout x y vdd vss lo_inv wn={wn} wp={wp}
+.ends
+
+* rising-edge flop on ck; q_n is one stage behind q
+.subckt lo_dffd d q q_n ck ck_n vdd vss wn=2 wp=4 ws=1
+xmin d m ck_n ck vdd vss lo_tg wn={ws} wp={2*ws}
+xminv m mb vdd vss lo_inv wn={ws} wp={2*ws}
+xsin mb s ck ck_n vdd vss lo_tg wn={ws} wp={2*ws}
+xsinv s q vdd vss lo_inv wn={wn} wp={wp}
+xsbuf q q_n vdd vss lo_inv wn={wn} wp={wp}
+.ends
+
+* rising-edge flop that also drives its master, mq = d latched while ck is low
+* The master holds the ring's next state from the falling clock edge on, which is the window of
+* the positive pulses, so a ring needs no second register for them.
+.subckt lo_dffw d mq mq_n q q_n ck ck_n vdd vss wn=2 wp=4 ws=1
+xmin d m ck_n ck vdd vss lo_tg wn={ws} wp={2*ws}
+xminv m mq_n vdd vss lo_inv wn={wn} wp={wp}
+xmbuf mq_n mq vdd vss lo_inv wn={wn} wp={wp}
+xsin mq_n s ck ck_n vdd vss lo_tg wn={ws} wp={2*ws}
+xsinv s q vdd vss lo_inv wn={wn} wp={wp}
+xsbuf q q_n vdd vss lo_inv wn={wn} wp={wp}
 .ends
 
 .subckt lo_gen vdd vss clk_ip clk_in clk_qp clk_qn clk_en cnt_rst_n
@@ -123,26 +180,25 @@ xdecap2 vddl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ second 1.8 pF
 
 * clock input gates, on the ungated supply
 * Each output is also the early tap of the opposite phase.
-xin_ip clk_ip clk_en e2 vdd vss lo_nand2 wn=4 wp=4 $ drives a phase buffer, one resample input and flop clocks
-xin_qp clk_qp clk_en e3 vdd vss lo_nand2 wn=4 wp=4 $ drives a phase buffer, one resample input and flop clocks
-xin_in clk_in clk_en e0 vdd vss lo_nand2 wn=4 wp=4 $ drives a phase buffer, one resample input and flop clocks
-xin_qn clk_qn clk_en e1 vdd vss lo_nand2 wn=4 wp=4 $ drives a phase buffer, one resample input and flop clocks
+xin_ip clk_ip clk_en e2 vdd vss lo_nand2 wn=4 wp=4 $ drives a phase buffer and flop clocks
+xin_qp clk_qp clk_en e3 vdd vss lo_nand2 wn=4 wp=4 $ drives a phase buffer and flop clocks
+xin_in clk_in clk_en e0 vdd vss lo_nand2 wn=4 wp=4 $ drives a phase buffer and flop clocks
+xin_qn clk_qn clk_en e1 vdd vss lo_nand2 wn=4 wp=4 $ drives a phase buffer and flop clocks
 
 * phase buffers: ph0 to ph3 are I, Q, /I, /Q
-* Every buffer carries four rotator inputs, two resample-copy inputs (one selected, one idle) and
-* one late-tap inverter whatever the codes.
-xbuf0 e2 ph0 vddl vss lo_inv wn=4 wp=8 $ four rotator inputs, two resample-copy inputs and a late inverter
-xbuf1 e3 ph1 vddl vss lo_inv wn=4 wp=8 $ four rotator inputs, two resample-copy inputs and a late inverter
-xbuf2 e0 ph2 vddl vss lo_inv wn=4 wp=8 $ four rotator inputs, two resample-copy inputs and a late inverter
-xbuf3 e1 ph3 vddl vss lo_inv wn=4 wp=8 $ four rotator inputs, two resample-copy inputs and a late inverter
+* Every buffer carries one data pair of each antenna's rotator and one resample tap whatever the
+* codes.
+xbuf0 e2 ph0 vddl vss lo_inv wn=4 wp=8 $ two rotator data pairs and a resample tap
+xbuf1 e3 ph1 vddl vss lo_inv wn=4 wp=8 $ two rotator data pairs and a resample tap
+xbuf2 e0 ph2 vddl vss lo_inv wn=4 wp=8 $ two rotator data pairs and a resample tap
+xbuf3 e1 ph3 vddl vss lo_inv wn=4 wp=8 $ two rotator data pairs and a resample tap
 
-* late taps, one inverter behind the opposite phase, for the resample start
-* Only lt3 (/Q late) is used; lt2 loads the idle input beside it, and lt0 and lt1 are there so
-* that every phase buffer drives one late-tap inverter.
-xlate0 ph2 lt0 vddl vss lo_inv wn=1.5 wp=3 $ same as xlate3, a phase buffer load; output unused
-xlate1 ph3 lt1 vddl vss lo_inv wn=1.5 wp=3 $ same as xlate3, a phase buffer load; output unused
-xlate2 ph0 lt2 vddl vss lo_inv wn=1.5 wp=3 $ same as xlate3, the idle resample input
-xlate3 ph1 lt3 vddl vss lo_inv wn=1.5 wp=3 $ one resample rotator input
+* resample taps, one inverter on each phase
+* Only the taps on I and Q are used; the other two load /I and /Q alike.
+xtap0 ph0 tap0 vddl vss lo_inv wn=1 wp=3 $ start of the resample's /I, the size of a rotator data pair
+xtap1 ph1 tap1 vddl vss lo_inv wn=1 wp=3 $ start of the resample's /Q, the size of a rotator data pair
+xtap2 ph2 tap2 vddl vss lo_inv wn=1 wp=3 $ same as xtap0, a phase buffer load; output unused
+xtap3 ph3 tap3 vddl vss lo_inv wn=1 wp=3 $ same as xtap0, a phase buffer load; output unused
 
 * reset input and code capture
 xrst_in cnt_rst_n rst vddl vss lo_inv $ static, minimum
@@ -175,85 +231,66 @@ xlat_b1 qb1_in qb1_n qb1 rst rst_n vddl vss lo_latch wn=2 $ select lines of the 
 * switches start at once whatever state the flops power up in, and end only through the flops.
 * The rings keep the flop outputs, whose timing the margins above assume; a ring that powers up
 * released reloads its preset once the chain has flushed, before cnt_rst_n rises.
-* These flops run from the early taps, so the phase buffers carry no flop clocks. Each early
-* tap pair carries two flop clocks: the I pair the rel_i and rel_h flops, the Q pair the first
-* flop and the rel_q flop.
+* These flops run from the early taps, so the phase buffers carry no flop clocks. The first two
+* are static, since the first one samples cnt_rst_n with no timing relation to the clocks. rel_q
+* and rel_h are latches, open in the half cycle after the flop that feeds them has settled, and
+* come out inverted. Each early tap pair carries one static flop and one latch.
 xsync1 rst_n sync1 sync1_n e3 e1 vddl vss lo_dff $ release chain, timing set by the early taps
 xsync2 sync1 rel_i rel_i_n e2 e0 vddl vss lo_dff $ release chain, timing set by the early taps
-xhand rel_i rel_h rel_h_n e0 e2 vddl vss lo_dff $ release chain, timing set by the early taps
+xhand rel_i rel_h_n e0 e2 vddl vss lo_latchd $ rel_h inverted, open while I is high
 xrel_g rel_i_n rst rel_g vddl vss lo_nor2 $ static gate, one inverter input
-xrel_gn rel_g rel_g_n vddl vss lo_inv wn=1 wp=2 $ the driver-reset buffer and the amplifier reset
-xsyncq sync1 rel_q rel_q_n e1 e3 vddl vss lo_dff $ release chain, timing set by the early taps
+xrel_gn rel_g amp_rst vddl vss lo_inv wn=1 wp=2 $ the driver-reset buffer and the amplifier reset
+xsyncq sync1 rel_q_n e1 e3 vddl vss lo_latchd $ rel_q inverted, open while Q is high
 
 * antenna A phase rotator, two stages of inverting multiplexers
 * Stage one turns by q0 and stage two by 2 q1, so sa, eba, sba and ea are phases q, q+1, q+2, q-1.
-* Every phase buffer sees one selected and one idle input here whatever the code, and every phase
-* passes the same two gates in the same transistor positions for every code. PMOS three times the
-* NMOS keeps the duty cycle at ss_cold, where the series PMOS pair is the slow edge. The S and
-* S-bar outputs carry only the pulse gates' pull-downs and holders, so their second stage is
-* smaller than the E one.
-* The odd first-stage nodes also carry the ring-clock copy; S and S-bar always come from the even
-* nodes and E and E-bar from the odd ones, so the load difference is the same for every code.
-xra10 ph0 ph1 qa0 qa0_n ra10 vddl vss lo_mux2s wn=1 wp=3 $ two second-stage inputs and, on odd nodes, a clock copy
-xra11 ph1 ph2 qa0 qa0_n ra11 vddl vss lo_mux2s wn=1 wp=3 $ two second-stage inputs and, on odd nodes, a clock copy
-xra12 ph2 ph3 qa0 qa0_n ra12 vddl vss lo_mux2s wn=1 wp=3 $ two second-stage inputs and, on odd nodes, a clock copy
-xra13 ph3 ph0 qa0 qa0_n ra13 vddl vss lo_mux2s wn=1 wp=3 $ two second-stage inputs and, on odd nodes, a clock copy
+* Every phase buffer sees the same gate load here whatever the code, and every phase passes the
+* same two gates in the same transistor positions for every code. PMOS three times the NMOS keeps
+* the duty cycle at ss_cold, where the series PMOS pair is the slow edge. The S and S-bar outputs
+* carry only the pulse gates' pull-downs and holders, so their second stage is smaller than the
+* E one.
+xra1 ph0 ph1 ph2 ph3 qa0 qa0_n ra10 ra11 ra12 ra13 vddl vss lo_rot1 wn=1 wp=3 $ two second-stage inputs on each output
 xra20 ra10 ra12 qa1 qa1_n sa vddl vss lo_mux2i wn=1 wp=3 $ four pulse-gate s inputs of 1.5 um
-xra21 ra11 ra13 qa1 qa1_n eba vddl vss lo_mux2i wn=1.2 wp=3.6 $ four pulse-gate e inputs of 2.6 um
+xra21 ra11 ra13 qa1 qa1_n eba vddl vss lo_mux2i wn=1.2 wp=3.6 $ four pulse-gate e inputs of 2.6 um and a clock inverter
 xra22 ra12 ra10 qa1 qa1_n sba vddl vss lo_mux2i wn=1 wp=3 $ four pulse-gate s inputs of 1.5 um
-xra23 ra13 ra11 qa1 qa1_n ea vddl vss lo_mux2i wn=1.2 wp=3.6 $ four pulse-gate e inputs of 2.6 um
+xra23 ra13 ra11 qa1 qa1_n ea vddl vss lo_mux2i wn=1.2 wp=3.6 $ four pulse-gate e inputs of 2.6 um and a clock inverter
 
 * antenna B phase rotator
-xrb10 ph0 ph1 qb0 qb0_n rb10 vddl vss lo_mux2s wn=1 wp=3 $ two second-stage inputs and, on odd nodes, a clock copy
-xrb11 ph1 ph2 qb0 qb0_n rb11 vddl vss lo_mux2s wn=1 wp=3 $ two second-stage inputs and, on odd nodes, a clock copy
-xrb12 ph2 ph3 qb0 qb0_n rb12 vddl vss lo_mux2s wn=1 wp=3 $ two second-stage inputs and, on odd nodes, a clock copy
-xrb13 ph3 ph0 qb0 qb0_n rb13 vddl vss lo_mux2s wn=1 wp=3 $ two second-stage inputs and, on odd nodes, a clock copy
+xrb1 ph0 ph1 ph2 ph3 qb0 qb0_n rb10 rb11 rb12 rb13 vddl vss lo_rot1 wn=1 wp=3 $ two second-stage inputs on each output
 xrb20 rb10 rb12 qb1 qb1_n sb vddl vss lo_mux2i wn=1 wp=3 $ four pulse-gate s inputs of 1.5 um
-xrb21 rb11 rb13 qb1 qb1_n ebb vddl vss lo_mux2i wn=1.2 wp=3.6 $ four pulse-gate e inputs of 2.6 um
+xrb21 rb11 rb13 qb1 qb1_n ebb vddl vss lo_mux2i wn=1.2 wp=3.6 $ four pulse-gate e inputs of 2.6 um and a clock inverter
 xrb22 rb12 rb10 qb1 qb1_n sbb vddl vss lo_mux2i wn=1 wp=3 $ four pulse-gate s inputs of 1.5 um
-xrb23 rb13 rb11 qb1 qb1_n eb vddl vss lo_mux2i wn=1.2 wp=3.6 $ four pulse-gate e inputs of 2.6 um
+xrb23 rb13 rb11 qb1 qb1_n eb vddl vss lo_mux2i wn=1.2 wp=3.6 $ four pulse-gate e inputs of 2.6 um and a clock inverter
 
-* resample phases through a copy of the rotator, wider for the heavier load, its select tied
-* sr is /Q one inverter late and er is /I from the phase buffers, so the resample pulse is the
-* fourth quarter less one inverter delay at its start, its guard against the end of a code-12
-* negative pulse; at its end the antenna pulses start later than it ends, because their rotators
-* are slower than this lightly loaded copy. rs13 is an unused phase on idle inputs.
-* xrs14 and xrs15 select the two phases that xrs11 and xrs13 leave idle, so that every phase buffer
-* drives one selected and one idle input here, as in each antenna rotator.
-xrs12 lt2 lt3 vddl vss rs12 vddl vss lo_mux2s wn=2 wp=6 $ one second-stage input, as in the antenna rotators
-xrs11 ph1 ph2 vddl vss rs11 vddl vss lo_mux2s wn=2 wp=6 $ one second-stage input, as in the antenna rotators
-xrs13 ph3 ph0 vddl vss rs13 vddl vss lo_mux2s wn=2 wp=6 $ one second-stage input, as in the antenna rotators
-xrs14 ph2 ph3 vddl vss rs14 vddl vss lo_mux2s wn=2 wp=6 $ balances the phase loads, as xrs11
-xrs15 ph0 ph1 vddl vss rs15 vddl vss lo_mux2s wn=2 wp=6 $ balances the phase loads, as xrs11
-xrs20 vss rs12 vddl vss sr vddl vss lo_mux2i wn=5 wp=15 $ four resample gates
-xre20 rs13 rs11 vddl vss er vddl vss lo_mux2i wn=5 wp=15 $ four resample gates
-* gate load on rs12 matching the ring-clock copy that rs11 carries, so sr and er see equal loads
-xdum_rs12n vss rs12 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stands for a clock-copy input
-xdum_rs12p vddl rs12 vddl vddl sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ stands for a clock-copy input
-* loads on the balancing outputs, one mux input each; lighter outputs made ph1 and ph3 3 ps faster
-* than ph0 and ph2 at ss_cold
-xdum_rs14n vss rs14 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a mux input's gate load
-xdum_rs14p vddl rs14 vddl vddl sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ a mux input's gate load
-xdum_rs15n vss rs15 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a mux input's gate load
-xdum_rs15p vddl rs15 vddl vddl sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ a mux input's gate load
+* resample phases
+* sr is /Q one inverter late and er is /I, so the resample pulse is the fourth quarter, less one
+* inverter delay at its start, its guard against the end of a code-12 negative pulse. Each starts
+* from the phase edge that bounds the neighbouring antenna pulse (Q falling, I rising), and each of
+* its stages switches in the same direction as the antenna path's stage at the same depth, so the
+* two paths keep their order when the NMOS and PMOS speeds move apart. The series stacks in the sr
+* path scale with the corner like the rotator's; with plain inverters there the start guard read
+* -21 ps at tt and -111 ps at ss_cold.
+xsr1 tap1 sq vddl vss lo_cinv wn=0.8 wp=2.4 $ sets the start, 150 ps at tt
+xsr sq sr vddl vss lo_cinv wn=4 wp=12 $ four resample gates
+xer1 tap0 ei vddl vss lo_inv wn=0.42 wp=0.84 $ sets the end, 110 ps at tt
+xer ei er vddl vss lo_inv wn=2.5 wp=7.5 $ four resample gates and the resample ring's clock
 
 * cycle rings, two-bit Johnson counters (00, 01, 11, 10 for branches 0 to 3)
 * Each ring steps as its antenna's ending phase E rises and holds the window of the negative
-* pulses, which it changes right after the last one ends. A second register takes the ring's next
-* state as E falls, right after the last positive pulse, and holds the window of the positive
-* pulses. Every window therefore changes three quarters of a cycle before the pulse it gates.
+* pulses, which it changes right after the last one ends. Its flops' masters take the next state
+* as E falls, right after the last positive pulse, and hold the window of the positive pulses.
+* Every window therefore changes three quarters of a cycle before the pulse it gates.
 * While rel is low each ring reloads its preset on every edge. The preset is branch -m, which
 * with the release edges above puts branch k in cycle k + m of the frame for every q.
-* The clocks come from a lightly loaded copy of the rotator's /E output, so that sa, ea, sba and
-* eba all carry four pulse gates only.
-* The ring steps one inverter after /E falls and the second register two inverters after /E
-* rises, so each window changes only after the pulses it ended have ended at their own gates.
-xcka ra11 ra13 qa1 qa1_n cka_x vddl vss lo_mux2i wn=1.2 wp=3.6 $ two inverter inputs only
-xcka_i cka_x cka vddl vss lo_inv wn=2 wp=4 $ eight flop clocks and an inverter
-xcka_n cka cka_n vddl vss lo_inv wn=2 wp=4 $ eight flop clocks
-xrel_a rel_h rel_a qa1 qa1_n vddl vss lo_tg $ static release select, minimum
-xrel_a2 rel_q rel_a qa1_n qa1 vddl vss lo_tg $ static release select, minimum
-xrel_an rel_a rel_a_n vddl vss lo_inv $ two pass gates
+* The clock pair is /E and E through one inverter each, so the two E outputs carry equal loads
+* and the pair has no skew. The ring steps one inverter after /E falls and the masters follow one
+* inverter after /E rises, so each window changes only after the pulses it ended have ended at
+* their own gates.
+xcka_i eba cka vddl vss lo_inv wn=1 wp=2 $ four flop clocks
+xcka_n ea cka_n vddl vss lo_inv wn=1 wp=2 $ four flop clocks
+xrel_a rel_h_n rel_a_n qa1 qa1_n vddl vss lo_tg $ static release select, minimum
+xrel_a2 rel_q_n rel_a_n qa1_n qa1 vddl vss lo_tg $ static release select, minimum
+xrel_an rel_a_n rel_a vddl vss lo_inv $ two pass gates
 xma2_n code_a2 ma0_n vddl vss lo_inv $ static preset logic, minimum
 xma3_n code_a3 ma1_n vddl vss lo_inv $ static preset logic, minimum
 xma3 ma1_n ma1 vddl vss lo_inv $ static preset logic, minimum
@@ -263,17 +300,14 @@ xda0_r ja1_n da0 rel_a rel_a_n vddl vss lo_tg $ load or shift select, minimum
 xda0_p ma1 da0 rel_a_n rel_a vddl vss lo_tg $ load or shift select, minimum
 xda1_r ja0 da1 rel_a rel_a_n vddl vss lo_tg $ load or shift select, minimum
 xda1_p mxa da1 rel_a_n rel_a vddl vss lo_tg $ load or shift select, minimum
-xfa0 da0 ja0 ja0_n cka cka_n vddl vss lo_dff wn=2 wp=4 wm=1 ws=1 $ two pulse-gate window inputs and a register input
-xfa1 da1 ja1 ja1_n cka cka_n vddl vss lo_dff wn=2 wp=4 wm=1 ws=1 $ two pulse-gate window inputs and a register input
-xfpa0 ja1 wpa0_n wpa0 cka_n cka vddl vss lo_dff wn=2 wp=4 wm=1 ws=1 $ four pulse-gate window inputs
-xfpa1 ja0 wpa1 wpa1_n cka_n cka vddl vss lo_dff wn=2 wp=4 wm=1 ws=1 $ four pulse-gate window inputs
+xfa0 da0 wpa0 wpa0_n ja0 ja0_n cka cka_n vddl vss lo_dffw $ each output two pulse-gate window inputs
+xfa1 da1 wpa1 wpa1_n ja1 ja1_n cka cka_n vddl vss lo_dffw $ each output two pulse-gate window inputs
 
-xckb rb11 rb13 qb1 qb1_n ckb_x vddl vss lo_mux2i wn=1.2 wp=3.6 $ two inverter inputs only
-xckb_i ckb_x ckb vddl vss lo_inv wn=2 wp=4 $ eight flop clocks and an inverter
-xckb_n ckb ckb_n vddl vss lo_inv wn=2 wp=4 $ eight flop clocks
-xrel_b rel_h rel_b qb1 qb1_n vddl vss lo_tg $ static release select, minimum
-xrel_b2 rel_q rel_b qb1_n qb1 vddl vss lo_tg $ static release select, minimum
-xrel_bn rel_b rel_b_n vddl vss lo_inv $ two pass gates
+xckb_i ebb ckb vddl vss lo_inv wn=1 wp=2 $ four flop clocks
+xckb_n eb ckb_n vddl vss lo_inv wn=1 wp=2 $ four flop clocks
+xrel_b rel_h_n rel_b_n qb1 qb1_n vddl vss lo_tg $ static release select, minimum
+xrel_b2 rel_q_n rel_b_n qb1_n qb1 vddl vss lo_tg $ static release select, minimum
+xrel_bn rel_b_n rel_b vddl vss lo_inv $ two pass gates
 xmb2_n code_b2 mb0_n vddl vss lo_inv $ static preset logic, minimum
 xmb3_n code_b3 mb1_n vddl vss lo_inv $ static preset logic, minimum
 xmb3 mb1_n mb1 vddl vss lo_inv $ static preset logic, minimum
@@ -283,23 +317,20 @@ xdb0_r jb1_n db0 rel_b rel_b_n vddl vss lo_tg $ load or shift select, minimum
 xdb0_p mb1 db0 rel_b_n rel_b vddl vss lo_tg $ load or shift select, minimum
 xdb1_r jb0 db1 rel_b rel_b_n vddl vss lo_tg $ load or shift select, minimum
 xdb1_p mxb db1 rel_b_n rel_b vddl vss lo_tg $ load or shift select, minimum
-xfb0 db0 jb0 jb0_n ckb ckb_n vddl vss lo_dff wn=2 wp=4 wm=1 ws=1 $ two pulse-gate window inputs and a register input
-xfb1 db1 jb1 jb1_n ckb ckb_n vddl vss lo_dff wn=2 wp=4 wm=1 ws=1 $ two pulse-gate window inputs and a register input
-xfpb0 jb1 wpb0_n wpb0 ckb_n ckb vddl vss lo_dff wn=2 wp=4 wm=1 ws=1 $ four pulse-gate window inputs
-xfpb1 jb0 wpb1 wpb1_n ckb_n ckb vddl vss lo_dff wn=2 wp=4 wm=1 ws=1 $ four pulse-gate window inputs
+xfb0 db0 wpb0 wpb0_n jb0 jb0_n ckb ckb_n vddl vss lo_dffw $ each output two pulse-gate window inputs
+xfb1 db1 wpb1 wpb1_n jb1 jb1_n ckb ckb_n vddl vss lo_dffw $ each output two pulse-gate window inputs
 
 * resample ring, preset to branch 1 (m = 3)
 * It steps when er falls, right after a resample pulse, three quarters of a cycle before the next.
 * Its clock is then near clk_i's edge, so it takes the release from rel_i.
-xrcp rs13 rs11 vddl vss rck_x vddl vss lo_mux2i wn=2 wp=6 $ a copy of er that carries one inverter only
-xrck rck_x rck vddl vss lo_inv wn=2 wp=4 $ four flop clocks and an inverter
-xrck_n rck rck_n vddl vss lo_inv wn=2 wp=4 $ four flop clocks
+xrck er rck vddl vss lo_inv wn=1 wp=2 $ four flop clocks and an inverter
+xrck_n rck rck_n vddl vss lo_inv wn=1 wp=2 $ four flop clocks
 xdr0_r jr1_n dr0 rel_i rel_i_n vddl vss lo_tg $ load or shift select, minimum
 xdr0_p vddl dr0 rel_i_n rel_i vddl vss lo_tg $ load or shift select, minimum
 xdr1_r jr0 dr1 rel_i rel_i_n vddl vss lo_tg $ load or shift select, minimum
 xdr1_p vss dr1 rel_i_n rel_i vddl vss lo_tg $ load or shift select, minimum
-xfr0 dr0 jr0 jr0_n rck rck_n vddl vss lo_dff wn=2 wp=4 wm=1 ws=1.5 $ resample windows and CMFB phases
-xfr1 dr1 jr1 jr1_n rck rck_n vddl vss lo_dff wn=2 wp=4 wm=1 ws=1.5 $ resample windows and CMFB phases
+xfr0 dr0 jr0 jr0_n rck rck_n vddl vss lo_dffd ws=1.5 $ resample windows and CMFB phases
+xfr1 dr1 jr1 jr1_n rck rck_n vddl vss lo_dffd ws=1.5 $ resample windows and CMFB phases
 
 * CMFB phases, the resample ring's states 1 and 3
 xcm1 jr1 jr0_n cm_ph1 vddl vss lo_nor2 wn=1 wp=4 $ two 1 um CMFB switches and a resample window
@@ -332,7 +363,7 @@ xgb_n3 sbb ebb jb1 jb0_n gb_n3 vddl vss lo_nand4 wn=1.1 wp=1.5 $ drives a 2/2 um
 * An antenna switch's reset enters at its first taper stage, so that its driver pulls down through
 * one device instead of a stack behind the reset. The hvt header already removes the drivers'
 * leakage in power-down, so they are standard Vt.
-xrst_drv rel_g_n drv_rst_n vddl vss lo_inv wn=2 wp=4 $ sixteen taper gates and four resample drivers
+xrst_drv amp_rst drv_rst_n vddl vss lo_inv wn=2 wp=4 $ sixteen taper gates and four resample drivers
 xda_p0_b1 ga_p0 drv_rst_n ga_p0_1 vddl vss lo_nand2 wn=2 wp=2 $ taper, first stage; closes the switch in reset
 xda_p0_b2 ga_p0_1 ga_p0_2 vddl vss lo_inv wn=3 wp=6 $ taper, drives the driver
 xda_p0 ga_p0_2 lo_ap0 vddl vss lo_inv wn=8 wp=16 $ two 28 um mixer gates; the pull-down ends the pulse
@@ -401,10 +432,6 @@ xdr2 gr2_2 drv_rst_n rs2 vddl vss lo_drv wn=24 wp=48 $ four 32 um resample gates
 xdr3_b1 gr3 gr3_1 vddl vss lo_inv wn=3 wp=6 $ taper, first stage
 xdr3_b2 gr3_1 gr3_2 vddl vss lo_inv wn=10 wp=20 $ taper, drives the driver
 xdr3 gr3_2 drv_rst_n rs3 vddl vss lo_drv wn=24 wp=48 $ four 32 um resample gates
-
-* amplifier reset, high until the release is synchronised
-xamp_rst rel_g_n amp_rst_i vddl vss lo_inv $ amp_rst runs to the amplifier's reset switches
-xamp_rbf amp_rst_i amp_rst vddl vss lo_inv wn=1 wp=2 $ amp_rst runs to the amplifier's reset switches
 
 * power-down clamps
 xcl_ap0 lo_ap0 pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the gate low only

@@ -423,6 +423,51 @@ slot errors 0 in every sample, window margin at least 419 ps; timing at ss_cold 
 2, whole-cycle error at most 33 ps and timing error at most 9.0 ps; lo at tt and ff_hot unchanged
 (margin 550 and 593 ps, guard -6.0 and -23.4 ps). The generator has 966 transistors now.
 
+**Fewer transistors.** Device evaluation is most of a slice run's time, and the generator held
+966 of the slice's 1142 MOSFETs, so we cut it to 756, counted the same way. No gate on the pulse
+path was made smaller.
+
+| Change | Saved |
+|---|---|
+| Positive windows taken from the ring flops' masters; the four positive-window registers removed | 64 |
+| Ring flops, resample-ring flops, rel_h and rel_q dynamic (rel_h and rel_q as latches) | 52 |
+| Resample copy, balancing pair, late taps and ring-clock copy replaced by four phase taps and four gates | 58 |
+| First rotator stage with one data pair per phase, shared by the two outputs that can select it | 16 |
+| Ring clock pair taken from /E and E through one inverter each, no clock copy | 16 |
+| Amplifier reset taken from the release buffer | 4 |
+
+A ring flop's master holds d from the falling clock edge to the rising one. In a ring that is the
+ring's next state from the moment E falls, which is exactly what the positive-window register
+held, so the master's two inverters now drive the positive windows. The dynamic cells hold a node
+for at most half a carrier cycle, because every clock runs while vddl is up and the rings are
+preset with the clocks running. The first release flop stays static, since it samples cnt_rst_n
+with no timing relation to the clocks, and so does the second, which keeps the I and Q early-tap
+pairs equally loaded (one static flop and one latch each). In the shared first rotator stage only
+one of the two enables on a data pair conducts, so every phase buffer sees one data pair per
+antenna for every code.
+
+The resample phases are now plain gates on four equal phase taps. A first version with hand-sized
+inverters put the resample pulse about 100 ps early and out of its slot at ss_hot (117 slot
+errors). Long-channel delay inverters (0.42/1.26 um, l = 0.25 to 0.6 um) did not work either:
+their PMOS was so weak that the node turned around before reaching the rail, the delay followed
+the corner unlike any gate of the antenna path, and at ss_cold the start edge slipped by a cycle
+and at ss_hot no resample pulse reached 0.8 V. Plain inverters with a fan-out of about 25 gave a
+start guard of -21 ps at tt but -111 ps at ss_cold. The start path now has the rotators' series
+stacks (lo_cinv, the selected half of a multiplexer with its select tied), and the end path
+starts from I through three inverters, so that every stage switches in the same direction as the
+antenna stage at the same depth. The lo bench (`signoff sim`, schematic, extracted array):
+
+| Corner | Power, mW | Margin, ps | Order, ps | Guard, ps | Slots | Peak, % | Spread, ps | Code shift, ps |
+|---|---|---|---|---|---|---|---|---|
+| tt | 7.20 (8.75) | 431 (533) | 160 (122) | -9.3 (-16.2) | 0 | 101.9 | 1.60 (1.38) | 0.19 (0.54) |
+| ss_cold | 5.45 | 231 (415) | 249 (176) | 22.8 (-13.2) | 0 | 101.2 | 1.57 (2.71) | 0.39 (0.98) |
+| ss_hot | 5.67 | 290 (431) | 234 (182) | 30.0 (27.4) | 0 | 99.6 (96.2) | 1.57 (2.11) | 0.41 (0.82) |
+| ff_hot | 9.29 | 518 (581) | 122 (93) | -22.6 (-23.9) | 0 | 101.4 | 1.15 (0.45) | 0.06 (0.14) |
+
+Figures in parentheses are those of the 966-transistor generator. The margins fell because the
+master-driven positive windows change later after E falls; they set the margin at every corner.
+The power bench reads 10.76 mW for the slice at tt (12.32 mW before).
+
 **Resample guard, attempts.** The row asks for 20 ps at the 0.8 V switch threshold. (1) Tap
 offsets as planned (/Q one stage late, /I one stage early): -80 ps at tt, -70 ps at ff_hot.
 (2) A weak pull-up on the resample's starting phase: +10 ps at ff_hot but no resample pulse at tt
@@ -560,7 +605,7 @@ more than its load needed:
 
 The resample path keeps its sizes. A deeper cut that also scaled it reached 8.01 mW, but at ss_hot
 its resample pulse, already the narrowest there, collapsed to a 0.24 V runt. The generator's own
-budget is now a row of the project's (lo_gen_power, at most 9.2 mW at tt). With the 16 um driver pull-ups of the previous section the lo bench reads 8.75 mW and the power bench 12.32 mW at tt.
+budget is now a row of the project's (lo_gen_power, at most 9.2 mW at tt). With the 16 um driver pull-ups of the previous section the lo bench reads 8.75 mW and the power bench 12.32 mW at tt. After the transistor cut ("Fewer transistors" above) they read 7.20 mW and 10.76 mW; the groups were not split again.
 
 ## Time step
 
