@@ -231,15 +231,15 @@ xlat_b1 qb1_in qb1_n qb1 rst rst_n vddl vss lo_latch wn=2 $ select lines of the 
 * switches start at once whatever state the flops power up in, and end only through the flops.
 * The rings keep the flop outputs, whose timing the margins above assume; a ring that powers up
 * released reloads its preset once the chain has flushed, before cnt_rst_n rises.
-* These flops run from the early taps, so the phase buffers carry no flop clocks. The first two
-* are static, since the first one samples cnt_rst_n with no timing relation to the clocks. rel_q
-* and rel_h are latches, open in the half cycle after the flop that feeds them has settled, and
-* come out inverted. Each early tap pair carries one static flop and one latch.
+* These stages run from the early taps, so the phase buffers carry no flop clocks. The first flop
+* is static because it samples cnt_rst_n with no timing relation to the clocks, and the second so
+* that each early tap pair carries one static flop and one latch. rel_q and rel_h are latches, open
+* in the half cycle after the flop that feeds them has settled, and come out inverted.
 xsync1 rst_n sync1 sync1_n e3 e1 vddl vss lo_dff $ release chain, timing set by the early taps
 xsync2 sync1 rel_i rel_i_n e2 e0 vddl vss lo_dff $ release chain, timing set by the early taps
 xhand rel_i rel_h_n e0 e2 vddl vss lo_latchd $ rel_h inverted, open while I is high
 xrel_g rel_i_n rst rel_g vddl vss lo_nor2 $ static gate, one inverter input
-xrel_gn rel_g amp_rst vddl vss lo_inv wn=1 wp=2 $ the driver-reset buffer and the amplifier reset
+xrel_gn rel_g amp_rst vddl vss lo_inv wn=1 wp=2 $ the driver-reset buffer and the amplifier's reset switches
 xsyncq sync1 rel_q_n e1 e3 vddl vss lo_latchd $ rel_q inverted, open while Q is high
 
 * antenna A phase rotator, two stages of inverting multiplexers
@@ -286,8 +286,8 @@ xer ei er vddl vss lo_inv wn=2.5 wp=7.5 $ four resample gates and the resample r
 * and the pair has no skew. The ring steps one inverter after /E falls and the masters follow one
 * inverter after /E rises, so each window changes only after the pulses it ended have ended at
 * their own gates.
-xcka_i eba cka vddl vss lo_inv wn=1 wp=2 $ four flop clocks
-xcka_n ea cka_n vddl vss lo_inv wn=1 wp=2 $ four flop clocks
+xcka_i eba cka vddl vss lo_inv wn=1 wp=2 $ pass gates of two flops
+xcka_n ea cka_n vddl vss lo_inv wn=1 wp=2 $ pass gates of two flops
 xrel_a rel_h_n rel_a_n qa1 qa1_n vddl vss lo_tg $ static release select, minimum
 xrel_a2 rel_q_n rel_a_n qa1_n qa1 vddl vss lo_tg $ static release select, minimum
 xrel_an rel_a_n rel_a vddl vss lo_inv $ two pass gates
@@ -303,8 +303,8 @@ xda1_p mxa da1 rel_a_n rel_a vddl vss lo_tg $ load or shift select, minimum
 xfa0 da0 wpa0 wpa0_n ja0 ja0_n cka cka_n vddl vss lo_dffw $ each output two pulse-gate window inputs
 xfa1 da1 wpa1 wpa1_n ja1 ja1_n cka cka_n vddl vss lo_dffw $ each output two pulse-gate window inputs
 
-xckb_i ebb ckb vddl vss lo_inv wn=1 wp=2 $ four flop clocks
-xckb_n eb ckb_n vddl vss lo_inv wn=1 wp=2 $ four flop clocks
+xckb_i ebb ckb vddl vss lo_inv wn=1 wp=2 $ pass gates of two flops
+xckb_n eb ckb_n vddl vss lo_inv wn=1 wp=2 $ pass gates of two flops
 xrel_b rel_h_n rel_b_n qb1 qb1_n vddl vss lo_tg $ static release select, minimum
 xrel_b2 rel_q_n rel_b_n qb1_n qb1 vddl vss lo_tg $ static release select, minimum
 xrel_bn rel_b_n rel_b vddl vss lo_inv $ two pass gates
@@ -323,8 +323,8 @@ xfb1 db1 wpb1 wpb1_n jb1 jb1_n ckb ckb_n vddl vss lo_dffw $ each output two puls
 * resample ring, preset to branch 1 (m = 3)
 * It steps when er falls, right after a resample pulse, three quarters of a cycle before the next.
 * Its clock is then near clk_i's edge, so it takes the release from rel_i.
-xrck er rck vddl vss lo_inv wn=1 wp=2 $ four flop clocks and an inverter
-xrck_n rck rck_n vddl vss lo_inv wn=1 wp=2 $ four flop clocks
+xrck er rck vddl vss lo_inv wn=1 wp=2 $ pass gates of two flops and an inverter
+xrck_n rck rck_n vddl vss lo_inv wn=1 wp=2 $ pass gates of two flops
 xdr0_r jr1_n dr0 rel_i rel_i_n vddl vss lo_tg $ load or shift select, minimum
 xdr0_p vddl dr0 rel_i_n rel_i vddl vss lo_tg $ load or shift select, minimum
 xdr1_r jr0 dr1 rel_i rel_i_n vddl vss lo_tg $ load or shift select, minimum

@@ -482,6 +482,35 @@ positive pulse, and both antenna pulses are wider than a quarter at 0.8 V; at ss
 path is relatively faster than the antenna paths and at ff_hot slower, so no single tap offset
 centres it at every corner. The row stays pending.
 
+With the resample phases of "Fewer transistors" above the guard reads -9.3 ps at tt, 22.8 ps at
+ss_cold, 30.0 ps at ss_hot and -22.6 ps at ff_hot. At tt the start is short (a code-12 negative
+pulse), at ff_hot the end (a code-0 positive pulse).
+
+(6) The interlock of the plan, on the 756-transistor generator. Each resample driver's pull-up was
+put in series with two PMOS gated by its branch's lo_an and lo_bn, and two NMOS gated by the same
+nets held rs low, through the reset device so that reset still closed the switch. Each positive
+switch gate carried the same gate load as a dummy. We ran the lo deck at code pair (0, 12) with
+plain ngspice:
+
+| Interlock PMOS, pull-up | Corner | Start guard, ps | End guard, ps | Lowest peak, % | Power, mW |
+|---|---|---|---|---|---|
+| 48 um, 48 um | tt | 56 | 32 | 83.4 | 7.79 |
+| 48 um, 48 um | ss_hot | 90 | 139 | 59.0 | 5.86 |
+| 48 um, 48 um | ff_hot | 27 | -2.3 | 94.9 | 10.29 |
+| 96 um, 64 um | tt | 7.9 | 34 | 97.1 | 8.62 |
+| 96 um, 64 um | ss_hot | 60 | 136 | 78.6 | 6.31 |
+
+The interlock does hold the start, but three PMOS in series starve the resample pulse, which dies
+at ss_hot. Keeping the present pull-up strength would take three devices of about 140 um in
+series, each more gate than the two 28 um mixer gates that an antenna switch gate drives, and by
+hand a hold NMOS that wins against the 48 um pull-up alone would need about 40 um. The end half of the plan, the resample's end taken
+from the positive pulse-gate outputs ahead of their tapers, was not built. From a pulse-gate
+output to its switch gate the antenna path has three stages (172 ps at tt), and the resample path
+from its own pulse gate to rs also has three (141 ps), so a resample end taken from that output
+has to enter at the last two stages, whose 20 to 30 um devices the 1.1 um pulse gate cannot
+drive; through a buffer it is four stages and ends after the antenna pulse has started. The
+interlock was not kept and the row stays open.
+
 ## Slow-hot corner
 
 The locked corners now include ss_hot (ss, 1.62 V, 85 C, resistors and capacitors high). There the
