@@ -180,14 +180,19 @@ layout's own findings are in doc/design_notes.md.
        resample switch, which raised the whole-cycle error at code 12 from about 11 ps to 156 ps.
      - medium
      - Each hold node is coupled by an equal wiring capacitance to the opposite side's res node,
-       so res_p and res_n take the same charge from any hold change (equal within 0.05 fF in the
-       extracted netlist).
-     - ``whole_cycle_delay`` and its mismatch row on the extracted array.
+       so res_p and res_n take the same charge from any hold change. In the extracted netlist a
+       hold node couples to its own side's res node by 3.10 fF (antenna A) or 2.72 fF (antenna
+       B) and to the opposite one by 3.11 to 3.12 fF or 2.68 fF, so the uncancelled difference
+       is -0.02 to -0.01 fF for A and +0.04 fF for B. The whole-cycle error at code 12 fell from
+       156 ps to 8.5 ps (timing deck at ss_cold, 25 ps step).
+     - ``whole_cycle_delay`` and its mismatch row on the extracted array, at every corner.
    * - 22
      - The resample pulse overlaps its neighbours at 0.8 V at three of the four corners.
      - medium
-     - Not fixed here. The interlock in the resample driver is left to later work, and the row
-       stays pending with its figures.
+     - Not fixed. The rebuilt resample phases (plain gates on four equal phase taps) moved the
+       guard from -16.2, -13.2, +27.4 and -23.9 ps to -9.3, +22.8, +30.0 and -22.6 ps at tt,
+       ss_cold, ss_hot and ff_hot. The interlock of finding 24 was tried as the sixth attempt
+       and not kept, so the row stays pending with its figures.
      - ``lo_resample_guard`` at every corner and in the mismatch samples (pending).
    * - 23
      - The first revised generator budget (7.0 mW) could not be met, and wider switches would
@@ -200,8 +205,13 @@ layout's own findings are in doc/design_notes.md.
      - An interlock built as a separate sensing path would move the resample start by about five
        stages, and at ff_hot the overlap is at the resample's end.
      - high
-     - Left to later work with finding 22.
-     - ``lo_resample_guard`` (pending).
+     - Built as the sixth guard attempt, in the resample driver's last stage: two PMOS in series
+       with the pull-up and two NMOS to vss, gated by branch k's negative-pulse switch-gate nets,
+       with equal dummy loads on the positive ones. It held the start (+56 ps at tt) but three
+       PMOS in series starved the resample pulse (59 % of vdd at ss_hot with 48 um devices), and
+       the end half could not be fed from the 1.1 um pulse gates without a fourth stage. Not
+       kept; doc/design_notes.md gives its table.
+     - ``lo_resample_guard`` (pending); ``lo_peak`` at every corner.
    * - 25
      - The CI budget was based on a run alone; loaded, four corners, the model and the faults
        bring CI to 68 to 77 minutes on 8 cores.

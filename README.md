@@ -192,7 +192,7 @@ about 113 minutes on 8 cores and ends with the verdict line.
 | Cell | File | Contents |
 |---|---|---|
 | sampler_array | circuits/sampler_array.sp, layout/sampler_array.tcl | 2 x 4 commutating NMOS mixers onto 16 hold capacitors C_H (1 pF), 16 resampler switches, 8 resampling capacitors C_R (62.5 fF) to vss |
-| lo_gen | circuits/lo_gen.sp | clock input gates with enable, four phase buffers with early and late taps, a two-stage multiplexer phase rotator per antenna, code capture and clamp, release synchroniser and hand-off, two-bit Johnson window rings, 16 antenna and 4 resample pulse gates with drivers, CMFB phases, amplifier reset, hvt power header and power-down clamps |
+| lo_gen | circuits/lo_gen.sp | clock input gates with enable, four phase buffers with early and late taps, a two-stage multiplexer phase rotator per antenna, code capture and clamp, release synchroniser and hand-off, two-bit Johnson window rings with dynamic flops, 16 antenna and 4 resample pulse gates with drivers, CMFB phases, amplifier reset, hvt power header and power-down clamps |
 | sum_amp | circuits/sum_amp.sp | eight PMOS source followers onto summing capacitors C_S, fully differential folded-cascode OTA with C_F and DC feedback, switched-capacitor CMFB with preset, output clamp, power-down |
 | bias_gen | circuits/bias_gen.sp | constant-gm reference with start-up and enable, mirrors, output common-mode reference |
 | delay_slice | circuits/delay_slice.sp | top cell that only wires the four blocks |
@@ -266,12 +266,14 @@ two-stage rotator of inverting multiplexers set by code bits 1 and 0, so its sta
 same two gates, in the same transistor positions, for every code. The first stage's multiplexers
 have their enables next to the output, so the idle phase never reaches it. A positive pulse is S and E and the window of its branch, a negative pulse the
 complements and the window, each formed only in its last gate. A two-bit Johnson ring per
-antenna steps on E and holds the window of the negative pulses; a second register takes the
-ring's next state when E falls and holds the window of the positive pulses, so every window
+antenna steps on E and holds the window of the negative pulses; the masters of its flops take the
+ring's next state when E falls and hold the window of the positive pulses, so every window
 changes three quarters of a cycle before the pulse it gates. The resample pulse is /Q one
-inverter late and /I from the phase buffers, through a copy of the rotator path with its select
-tied, so it sits in the last quarter, narrowed by one inverter at its start. Its ring is clocked
-by a copy of /I from that path.
+inverter late and /I, taken from four equal taps on the phase buffers through gates that switch
+in the same direction as the antenna path's at the same depth, so it sits in the last quarter,
+narrowed by one inverter at its start. Its ring is clocked from its ending phase. The rings and
+the later release stages are dynamic cells, whose clocks run whenever the generator is powered;
+the generator has 756 transistors.
 
 Codes are captured while cnt_rst_n is low. While cnt_rst_n is low and clk_en is high, every mixer
 and resampler switch is closed, C_F is shorted and the CMFB capacitors are preset, so the slice
