@@ -466,7 +466,14 @@ antenna stage at the same depth. The lo bench (`signoff sim`, schematic, extract
 
 Figures in parentheses are those of the 966-transistor generator. The margins fell because the
 master-driven positive windows change later after E falls; they set the margin at every corner.
-The power bench reads 10.76 mW for the slice at tt (12.32 mW before).
+The power bench reads 10.76 mW for the slice at tt (12.32 mW before). With five mismatch samples
+at ss_cold the lo bench reads no slot errors, peaks of 97.1 to 101.1 % and margins of 214 to
+230 ps; the edge spread under mismatch, which no row judges, reads 4.6 to 6.8 ps (4.5 to 7.7 ps
+for the 966-transistor generator in an earlier run of the same samples). The timing bench
+at tt reads an error of 0.05 to 1.24 ps and a whole-cycle error of 0.06 to 5.5 ps over codes 0,
+1, 2, 3 and 12. With five samples at tt the lo bench reads no slot errors, peaks of 101.8 % and
+more, and margins of 424 to 432 ps. The wake bench at tt reads 127 ns and the pd bench at ff_hot
+0.364 uA (0.352 uA before).
 
 **Resample guard, attempts.** The row asks for 20 ps at the 0.8 V switch threshold. (1) Tap
 offsets as planned (/Q one stage late, /I one stage early): -80 ps at tt, -70 ps at ff_hot.
@@ -696,6 +703,13 @@ side by side, about 2 s of CPU per simulated ns; a 30 ns run alone measured 58 s
 12 %, so the tolerances were kept. Transients were cut from 250 ns to 120 ns (fit window 20 to
 120 ns, which changed a combined amplitude by 0.2 % and its phase by 0.5 mrad against a 50 to
 150 ns window) and KLU was enabled, which cut the time of a 60 ns run from 131 s to 80 s.
+
+The generator later grew to 966 transistors and was then cut to 756 (lo_gen, "Fewer
+transistors"). The power bench's deck (whole slice, 60 ns at tt, extracted array) took 203 s of
+CPU with the 966-transistor generator and 169 s with the 756-transistor one, 17 % less. The two
+ran side by side on a machine with a load of about nine, so the ratio means more than the
+seconds. In the timing bench at tt each code took 9.5 to 11 minutes of wall time for its two
+120 ns transients, two codes at a time on that machine.
 
 ## Wake-up sequencer
 
