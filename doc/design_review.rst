@@ -216,9 +216,12 @@ layout's own findings are in doc/design_notes.md.
      - The CI budget was based on a run alone; loaded, four corners, the model and the faults
        bring CI to 68 to 77 minutes on 8 cores.
      - medium
-     - Budget in loaded job-minutes. The cut in the cost of a slice run is left to later work,
-       since the generator still has 966 transistors.
-     - CI time and job-minutes per bench in the README.
+     - Budget in loaded job-minutes. The slice decks run at 15 ps, which removed the 25 ps
+       step's integration bumps at no extra cost, so combine, steer and timing run 70 ns and
+       alias and bw 90 ns instead of 120; the generator has 756 transistors instead of 966. CI
+       took 90.0 minutes (672 job-minutes) against 112.5 minutes (867) before, still over
+       the plan's 60.
+     - CI time and job-minutes per bench in the README; known-answer tests of the fit windows.
    * - 26
      - Restoring the named items does not bring ss_hot to 50 MHz; about 0.48 dB at 50 MHz was not
        assigned to any block.
