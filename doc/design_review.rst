@@ -247,9 +247,10 @@ layout's own findings are in doc/design_notes.md.
        fixed yet.
      - ``wake`` at every corner through d_cosim; pending key ``output_cm_in_reset``.
    * - 29
-     - The model's absolute conversion gain of A+B differs from the transistors' (at their 25 ps
-       step) by +0.49 dB at tt, -0.07 dB at ss_hot, -0.22 dB at ss_cold and +0.99 dB at ff_hot,
-       while the two combining gains agree within 0.03 dB.
+     - The model's absolute conversion gain of A+B differs from the transistors' by +1.19 dB at
+       tt, +1.09 dB at ss_cold, +0.93 dB at ss_hot and +1.46 dB at ff_hot (CI run at commit
+       13a4715, transistor deck at 15 ps; -0.22 to +0.99 dB at the former 25 ps step), while the
+       two combining gains agree within 0.021 dB.
      - low
      - Not traced. The model leaves out charge injection, resample settling and the switches'
        resistance during the pulse edges (doc/model.md). Row model_agreement judges the combining
