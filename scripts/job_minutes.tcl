@@ -2,24 +2,13 @@
 # usage: tclsh scripts/job_minutes.tcl SPEC_FOLDER
 # A run's minutes are its wall time, from its command file to the last file it wrote.
 
+package require fileutil
+
 namespace eval jobs {
     variable columns {tt ss_cold ss_hot ff_hot {tt samples} {ss_cold samples}}
 }
 
-proc jobs::files {folder} {
-    set found {}
-    foreach path [glob -nocomplain -directory $folder *] {
-        if {[file isdirectory $path]} {
-            lappend found {*}[jobs::files $path]
-        } else {
-            lappend found $path
-        }
-    }
-    return $found
-}
-
 proc jobs::column {run} {
-    variable columns
     if {![regexp {^(tt|ss_cold|ss_hot|ff_hot)(_|$)} $run -> corner]} {
         # benches with no_corners run once, under their own name
         set corner tt
@@ -44,7 +33,7 @@ proc jobs::minutes {folder} {
     }
     set start [file mtime $command]
     set end $start
-    foreach path [jobs::files $folder] {
+    foreach path [fileutil::find $folder {file isfile}] {
         set end [expr {max($end, [file mtime $path])}]
     }
     return [expr {($end - $start) / 60.0}]
