@@ -7,7 +7,7 @@ CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-.PHONY: all tools slice test unit seq layout signoff bench summary job_minutes datasheet crossed seq_flow model array clean
+.PHONY: all tools slice test unit seq layout signoff bench summary job_minutes datasheet crossed seq_flow seq_supply model array clean
 
 all: tools slice
 
@@ -31,11 +31,31 @@ seq_flow:
 SEQUENCER_GDS := build/flow/orfs/results/sky130hd/sequencer/base/6_final.gds
 PYTHON_EXE ?= python3
 
-$(SEQUENCER_GDS): rtl/sequencer.sv $(wildcard flow/*.sh flow/*.tcl flow/sequencer/*)
-	flow/seq_flow.sh build/flow
+# The flow's own make is kept off this make's job server, which breaks its order under -j.
+$(SEQUENCER_GDS): rtl/sequencer.sv $(filter-out flow/seq_extract.tcl,$(wildcard flow/*.sh flow/*.tcl flow/sequencer/*))
+	env -u MAKEFLAGS -u MFLAGS flow/seq_flow.sh build/flow
 
 doc/sequencer_layout.png: $(SEQUENCER_GDS) scripts/layout_png.py
 	$(PYTHON_EXE) scripts/layout_png.py $< $@ 600 600
+
+# vddd current of the routed sequencer, extracted by Magic with its wiring capacitance, at the
+# specification's corners: make -j4 seq_supply
+SEQUENCER_SPICE := build/flow/extract/sequencer.spice
+SUPPLY_CORNERS := tt ss_cold ss_hot ff_hot
+
+# Magic exits with 0 even when the script stops on an error, so the netlist itself is checked.
+$(SEQUENCER_SPICE): $(SEQUENCER_GDS) flow/seq_extract.tcl
+	@mkdir -p $(dir $@)
+	@rm -f $@
+	cd $(dir $@) && SEQUENCER_GDS=$(abspath $(SEQUENCER_GDS)) magic -dnull -noconsole \
+		-rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $(abspath flow/seq_extract.tcl) \
+		< /dev/null > extract.log 2>&1
+	@grep -q '^.subckt sequencer ' $@ || { tail -20 $(dir $@)extract.log; echo "$@ was not written"; exit 1; }
+
+seq_supply: $(addprefix seq_supply_,$(SUPPLY_CORNERS))
+
+seq_supply_%: $(SEQUENCER_SPICE)
+	signoff sim flow/seq_supply.toml seq_supply --corner $* --out build/seq_supply/$*
 
 unit: tools
 	tclsh tests/run.tcl
