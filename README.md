@@ -179,6 +179,7 @@ make summary                     # the README's results table from the last sign
 make crossed                     # block benches at the crossed corners, into doc/crossed_corners.md
 make seq                         # the sequencer's testbench and reset test in Icarus (seconds)
 make seq_flow                    # the sequencer through the stock OpenROAD flow, timed at both corners (about 3 minutes)
+make -j4 seq_supply              # the routed sequencer extracted by Magic, its vddd current at the four corners (about 3 minutes after seq_flow)
 make datasheet                   # the datasheet's plots from the last signoff run (gnuplot)
 make model                       # the slice model on the combine stimulus with the committed tt parameters (Icarus, seconds)
 make -j3 array                   # the eight-element array sweep on four slice models, into build/array and doc/beam_pattern.png
@@ -311,6 +312,9 @@ tests/seq/seq_test.sv checks every scenario with the real-number model as its lo
 (seq_test.unknown_outputs). flow/seq_flow.sh takes the RTL through the stock OpenROAD flow on
 sky130hd and times the routed block at the slow and fast corners with a 5 % derate
 (doc/sequencer_flow.md). The wake bench drives the slice from the RTL through d_cosim and Icarus.
+The sequencer keeps clocking on vddd while the slice sleeps, so the specification's power-down
+current, which the pd bench reads on vdd alone, leaves it out. The datasheet's Supply domains
+section gives the vddd current of the routed and extracted sequencer.
 
 ## Datasheet
 

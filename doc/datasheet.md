@@ -5,8 +5,10 @@ SKY130. It samples two antennas with passive mixers, delays each antenna by 0 to
 cycles of the carrier (0 to 3 ns at 1 GHz), adds the two at baseband and hands a differential
 baseband signal to the next stage. The delay is made by choosing which carrier cycle and which
 quarter each antenna's sampling pulse falls in, so it is a true time delay and the beam does not
-squint with the baseband offset. Only the I path is built. Between bursts the slice sleeps at
-under 2 uA and wakes in under 200 ns under the control of its own sequencer.
+squint with the baseband offset. Only the I path is built. Between bursts the slice sleeps and
+wakes in under 200 ns under the control of its own sequencer. While it sleeps the analog supply
+vdd draws under 2 uA, and the sequencer, which keeps running on its 125 MHz clock, draws another
+70 to 94 uA from the digital supply vddd (see Supply domains).
 
 ## Block diagram
 
@@ -50,9 +52,38 @@ skipped pulses.
 
 The analog blocks (sampler_array, lo_gen, sum_amp, bias_gen) run from vdd. The sequencer is
 synthesised logic on sky130_fd_sc_hd in the digital domain vddd and drives the four controls at
-vddd levels. The benches tie vddd to vdd at every corner. With bias_en and clk_en low, the LO
-generator sits behind its hvt header, the bias and the amplifier are off, and the supply current
-is the power-down current of the results table.
+vddd levels. With bias_en and clk_en low, the LO generator sits behind its hvt header and the
+bias and the amplifier are off.
+
+The sequencer does not sleep with the slice. Every one of its registers is clocked from clk_ctl
+in every state, OFF included, because the wake synchroniser must keep sampling the request. vddd
+therefore carries the clock power of the twelve registers and of the clock tree that the flow
+built for them (a root clkbuf_8, two leaf clkbuf_8 and a fourth as a balancing load), and its
+current hardly depends on the state.
+
+| Supply current | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| vdd, slice in power-down (row power_down_current) | not run | not run | not run | 0.36 uA |
+| vddd, sequencer in OFF, clk_ctl running | 79.5 uA | 70.1 uA | 71.4 uA | 93.8 uA |
+| vddd, sequencer in ON | 78.4 uA | 69.1 uA | 70.4 uA | 92.4 uA |
+| vddd, sequencer in OFF, clk_ctl stopped | 4.4 nA | 3.7 nA | 5.5 nA | 15.7 nA |
+
+The vdd figure is the pd bench of the CI run at commit 13a4715, at the one corner that the
+specification names, with sampler_array extracted and the other blocks as schematics. That bench
+holds bias_en, clk_en, cnt_rst_n and out_en low from sources and runs the carrier clocks into
+their first gates. No sequencer is in it, so the specification's power-down row is judged on vdd
+alone. The vddd figures come from `make -j4 seq_supply` at commit bc07926. It takes the routed
+sequencer of `make seq_flow`, extracts it with Magic (devices and wiring capacitance, no
+resistance) and simulates it at transistor level with clk_ctl at 125 MHz with 100 ps edges and
+20 fF on each output. Each figure is the mean over twelve cycles (OFF), four cycles (ON) or 40 ns
+(clock stopped).
+
+The other benches tie vddd to vdd at every corner, and the wake bench runs the sequencer as RTL
+through d_cosim, which draws no supply current. A chip that feeds vdd and vddd from one supply
+therefore sees the sum of the vdd and vddd rows while the slice sleeps, about 94 uA at ff_hot
+rather than 2 uA. Where the chip can stop clk_ctl between bursts, vddd falls to leakage, but a
+wake request is then taken only once clk_ctl runs again. The wake-up time of the results table is
+measured from the request with clk_ctl running, so it then counts from the clock's restart.
 
 ## Timing
 

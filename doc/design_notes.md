@@ -796,6 +796,46 @@ common mode rises from 0.17 V to about 1.62 V, falls to 1.0 V only after cnt_rst
 difference carries about 20 mV between the release and out_en. It then drifts from 1.04 V to
 0.99 V between 100 and 300 ns.
 
+## Sequencer supply current in power-down
+
+The datasheet used to say that the slice sleeps at under 2 uA. That figure is the pd bench, which
+holds the four controls low from sources and measures vdd alone, while the sequencer keeps every
+register clocked from clk_ctl in OFF so that its synchroniser can see a wake request. Nothing of
+the project had measured vddd, and the benches tie it to vdd, so the sentence read as the sleep
+current of the whole slice. The datasheet now gives the two supplies apart, with the vddd current
+of the routed sequencer at each corner.
+
+`make -j4 seq_supply` extracts the sequencer's GDS from `make seq_flow` with Magic
+(flow/seq_extract.tcl, devices and coupling capacitance, no resistance) and runs flow/seq_supply.sp
+through `signoff sim flow/seq_supply.toml` at tt, ss_cold, ss_hot and ff_hot. The deck resets the
+sequencer, reads twelve cycles in OFF, wakes it, reads four cycles in ON, drops wake, stops clk_ctl
+and reads 40 ns of leakage. At commit bc07926 it read 79.5 uA asleep at tt, 70.1 and 71.4 uA at the
+slow corners and 93.8 uA at ff_hot, within 1.5 % of the ON figures, and 3.7 to 15.7 nA with the
+clock stopped. The enables of the extracted netlist follow the RTL: bias_en 22.2 ns after the
+request at tt (two flops of synchroniser and one state edge), out_en 64 ns later, and bias_en
+falling 34 ns after the request drops.
+
+Checks made on these figures, at tt only:
+
+- The deck at a 20 ps step (plain ngspice on the same run.sp, one thread) read 79.34 uA asleep,
+  78.20 uA awake and 4.64 nA stopped, against 79.54, 78.38 and 4.36 at the 50 ps step.
+- The waveform of I(vddd) with clk_ctl, bias_en, out_en and wake was plotted over the whole
+  400 ns and over 100 to 120 ns. The current is a spike of 1.1 to 1.4 mA at every edge of clk_ctl,
+  both edges, and nothing in between except a saw-tooth of about 20 uA at the 50 ps step that
+  averages out (the 20 ps run agrees). The enables switch where the RTL puts them.
+- OpenROAD's report_power on the routed block (6_final.odb, the tt Liberty, the final SPEF,
+  inputs held and clk_ctl at 125 MHz) gave 127 uW, or 70.7 uA at 1.8 V, about half of it in the
+  clock tree and half in the registers' clock pins. The transistors read 12 % more.
+
+Waveforms at ss_cold and ss_hot were not plotted, and no mismatch samples were run, since the
+figure is switched capacitance.
+
+In the Liberty estimate, half of the sleep current is a clock tree that CTS sized for 12 registers: a root clkbuf_8
+feeding two leaf clkbuf_8 and a fourth clkbuf_8 that only balances the load. A single smaller
+buffer, or a gate that stops the clock to every register but the synchroniser in OFF, would cut
+it. Neither was tried, because the specification sets no limit on vddd and the sequencer's rows
+are met as it stands.
+
 ## Output clamp and common mode through reset
 
 The wake bench through d_cosim (tt, sequencer controls, `signoff sim ... wake --corner tt` at

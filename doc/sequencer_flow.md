@@ -46,4 +46,6 @@ The worst setup path runs from a state register to out_en at the slow corner, an
 signoff sim signoff/delay_sampler.toml seq_flow --out build/seq_flow
 ```
 
+`make -j4 seq_supply` extracts the routed GDS with Magic (flow/seq_extract.tcl, devices and wiring capacitance) into build/flow/extract and runs flow/seq_supply.sp at the four corners of the specification through `signoff sim flow/seq_supply.toml`, one run folder a corner under build/seq_supply. The deck reads the vddd current in OFF with clk_ctl running, in ON, and in OFF with clk_ctl stopped. Its figures are in the datasheet's Supply domains section.
+
 `make doc/sequencer_layout.png` redraws the picture from build/flow. The script leaves out the flow's `make lvs`, which fails as installed on sky130hd.
