@@ -6,6 +6,7 @@ CONFIG := signoff/delay_sampler.toml
 CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
+MAGIC_BATCH = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all tools slice test unit seq layout signoff bench summary job_minutes datasheet crossed seq_flow seq_supply model array clean
 
@@ -47,8 +48,7 @@ SUPPLY_CORNERS := tt ss_cold ss_hot ff_hot
 $(SEQUENCER_SPICE): $(SEQUENCER_GDS) flow/seq_extract.tcl
 	@mkdir -p $(dir $@)
 	@rm -f $@
-	cd $(dir $@) && SEQUENCER_GDS=$(abspath $(SEQUENCER_GDS)) magic -dnull -noconsole \
-		-rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $(abspath flow/seq_extract.tcl) \
+	cd $(dir $@) && SEQUENCER_GDS=$(abspath $(SEQUENCER_GDS)) $(MAGIC_BATCH) $(abspath flow/seq_extract.tcl) \
 		< /dev/null > extract.log 2>&1
 	@grep -q '^.subckt sequencer ' $@ || { tail -20 $(dir $@)extract.log; echo "$@ was not written"; exit 1; }
 
@@ -71,8 +71,7 @@ layout: build/layout/sampler_array.gds
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	@rm -f $@
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< \
-		< /dev/null > build/layout/$*.log 2>&1
+	$(MAGIC_BATCH) $< < /dev/null > build/layout/$*.log 2>&1
 	@test -s $@ || { tail -20 build/layout/$*.log; echo "$@ was not written"; exit 1; }
 
 signoff: tools layout
